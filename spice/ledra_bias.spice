@@ -1,0 +1,82 @@
+* ==============================================================================
+* ledra_bias.spice  Bias lines from the 10 uA reference
+* ==============================================================================
+
+* Unit devices of the lines, 1 uA each at tt:
+*   vbp, vbcmp   pfet_01v8_lvt  w=4  l=1  source at vdd
+*   vbn          nfet_01v8      w=2  l=1  source at vss
+*   vbdac        nfet_01v8      w=0.5 l=20, 37.5 nA (one DAC unit)
+*   vbdacp       pfet_01v8_lvt  w=0.5 l=20, 37.5 nA (one pedestal unit)
+
+.subckt ledra_bias ibias active active_b vbp vbn vbc vbcmp vbdac vbdacp vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference diode and vbn
+* ------------------------------------------------------------------------------
+* 10 units of the vbn line
+xmref  ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pass gate to vbn, so that power-down never loads the bench source
+xmpass ibias  active vbn  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnoff vbn    active_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* vbp, op-amp tail and second stage
+* ------------------------------------------------------------------------------
+* 5 uA sink into 5 PMOS units
+xnbp   vbp    vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpbp   vbp    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpoffp vbp    active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* vbcmp, comparators only
+* ------------------------------------------------------------------------------
+* a line of its own, so the comparator current can be set apart from the op-amp
+xnbc   vbcmp  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpbc   vbcmp  vbcmp vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpoffc vbcmp  active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* vbc, mirror cascode gate
+* ------------------------------------------------------------------------------
+* weak diode at 2 uA puts the mirror devices at V_SD 0.28 V (ss_cold) to
+* 0.41 V (ff_hot) at 16 uA, enough to keep them saturated
+xnvc   vbc    vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpvc   vbc    vbc  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpoffv vbc    active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* DAC and pedestal unit lines
+* ------------------------------------------------------------------------------
+* 0.3 uA into 8 DAC units, width set at tt because of the narrow-width shift
+xpdn   vbdac  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.52 l=1 ad=0.15 as=0.15 pd=2.08 ps=2.08
+xdn1   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn2   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn3   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn4   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn5   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn6   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn7   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn8   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* standard-Vt and long, because the leakage of a 37.5 nA line must stay far below it
+xnoffd vbdac  active_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
+
+* 8 DAC units feed 8 pedestal units, so the pedestal equals code 32
+xnpp1  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnpp2  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnpp3  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnpp4  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnpp5  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnpp6  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnpp7  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnpp8  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdp1   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdp2   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdp3   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdp4   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdp5   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdp6   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdp7   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdp8   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpoffd vbdacp active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
+
+.ends ledra_bias
