@@ -12,9 +12,9 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CTRL_JSON  := build/ctrl/ledra_ctrl.json
 CTRL_SPICE := build/spice/ledra_ctrl.spice
 
-.PHONY: all ctrl clean-ctrl
+.PHONY: all ctrl dac test transfer clean clean-ctrl
 
-all: ctrl
+all: ctrl dac
 
 # ------------------------------------------------------------------------------
 # Control logic
@@ -22,15 +22,19 @@ all: ctrl
 
 ctrl: $(CTRL_SPICE)
 
-# The power-isolation and probe cells carry extra supply pins that the
-# subcircuit has no port for, so abc must not pick them.
-$(CTRL_JSON): rtl/ledra_ctrl.sv
+# Map for area onto drive-1 cells, since every transistor slows the channel
+# transient. The power-isolation and probe cells carry extra supply pins that
+# the subcircuit has no port for, so abc must not pick them.
+$(CTRL_JSON): rtl/ledra_ctrl.sv Makefile
 	@mkdir -p $(@D)
 	TMPDIR=/tmp $(YOSYS) -q -l build/ctrl/yosys.log -p " \
 	    read_liberty -lib $(HD_LIB); \
 	    read_slang $<; \
 	    synth -top ledra_ctrl -flatten; \
-	    abc -liberty $(HD_LIB) -dont_use *lpflow* -dont_use *probe*; \
+	    dfflibmap -liberty $(HD_LIB) -dont_use *lpflow*; \
+	    abc -liberty $(HD_LIB) -script +strash;dch,-f;map,-a \
+	        -dont_use *lpflow* -dont_use *probe* -dont_use *clkinv* \
+	        -dont_use *_0 -dont_use *_2 -dont_use *_4 -dont_use *_8; \
 	    opt_clean -purge; \
 	    tee -o build/ctrl/stat.txt stat -liberty $(HD_LIB); \
 	    write_json $@"
@@ -40,3 +44,26 @@ $(CTRL_SPICE): $(CTRL_JSON) scripts/ctrl_spice.py spice/ledra.spice
 
 clean-ctrl:
 	rm -rf build/ctrl $(CTRL_SPICE)
+
+# ------------------------------------------------------------------------------
+# Trim DAC netlist
+# ------------------------------------------------------------------------------
+
+# The committed netlist must be what its script writes.
+dac: spice/ledra_dac.spice
+	$(PYTHON) scripts/dac_netlist.py --check
+
+# ------------------------------------------------------------------------------
+# Tests and the main job
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Transfer of all three channels at tt, from the inl testbench's staircase
+transfer: ctrl
+	signoff sim signoff/ledra.toml inl --corner tt
+	$(PYTHON) scripts/transfer_plot.py build/signoff/ledra.sim.inl/spec/inl/tt doc/transfer_tt.png
+
+clean: clean-ctrl
+	rm -rf build

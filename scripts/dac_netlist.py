@@ -2,6 +2,7 @@
 # ==============================================================================
 # dac_netlist.py  Writes spice/ledra_dac.spice, one instance a unit
 # ==============================================================================
+import sys
 from pathlib import Path
 
 BITS = 6
@@ -40,4 +41,9 @@ def netlist():
 
 
 if __name__ == "__main__":
-    Path(__file__).resolve().parent.parent.joinpath("spice", "ledra_dac.spice").write_text(netlist())
+    target = Path(__file__).resolve().parent.parent / "spice" / "ledra_dac.spice"
+    if "--check" in sys.argv[1:]:
+        if target.read_text() != netlist():
+            sys.exit(f"{target} differs from what scripts/dac_netlist.py writes")
+    else:
+        target.write_text(netlist())

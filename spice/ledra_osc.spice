@@ -5,13 +5,13 @@
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-* out rises when inp rises above inn. Both tail and gain-stage load are copies
-* of the 4/1 vbcmp unit, so vbcmp at vdd turns the whole comparator off.
+* out rises when inp rises above inn. The tail and the gain-stage load are
+* copies of the 4/1 vbcmp unit and draw nothing with vbcmp at vdd.
 .subckt ledra_osc_cmp inp inn out active active_b vbcmp vdd vss
 
 * tail and input pair
 xtail   tail  vbcmp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 units, 8 uA
-xinp    diode inp   tail vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, gm/ID about 20
+xinp    diode inp   tail vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ moderate inversion, gm/ID 14 at 4 uA
 xinn    stage inn   tail vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xinp
 
 * mirror load
@@ -37,6 +37,7 @@ xclampp gain  active   vdd vdd sky130_fd_pr__pfet_01v8   w=0.42 l=0.15 ad=0.122 
 * Oscillator core
 * ------------------------------------------------------------------------------
 .subckt ledra_osc ich1 ich2 vref active active_b vbcmp vbn fout vdd vss
+* vbn is not used. Every bias in the core is a copy of vbcmp.
 
 * top-plate straps
 * The mirror outputs reach the capacitor top plates through short metal-3
@@ -51,7 +52,7 @@ xc2a c2 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc2b c2 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * discharge switches
-xsw1 c1 q  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 55 ohm at ss_hot, C*R 0.62 ns
+xsw1 c1 q  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 55 ohm at ss_hot, C*R 0.62 ns, C*dR 0.10 ns
 xsw2 c2 qb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xsw1
 
 * power-down reset switches
@@ -69,34 +70,41 @@ xrinvp reset_b cmp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.2
 * ------------------------------------------------------------------------------
 * Set-dominant latch
 * ------------------------------------------------------------------------------
-* state_b = not(cmp1 + active_b + reset_b' * state), an AOI211 whose OR branch
+* state_b = not(cmp1 + active_b + reset_b * state), an AOI211 whose OR branch
 * wins. With both comparators high the set holds, so C1 is discharged first and
 * the loop cannot lock up. active_b forces the same state during power-down.
 
 * AOI211 pull-down
 xaoin1 state_b cmp1     vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xaoin2 state_b active_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xaoin3 state_b reset_b  hold vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ series pair, twice the width
+xaoin3 state_b reset_b  hold vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ series pair, twice the width
 xaoin4 hold    state    vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * AOI211 pull-up
-xaoip1 upper   cmp1     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, three in series at 1.62 V and -40 C
-xaoip2 lower   active_b upper vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xaoip3 state_b reset_b  lower vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xaoip4 state_b state    lower vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xaoip1 upper   cmp1     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, three in series at 1.62 V and -40 C
+xaoip2 lower   active_b upper vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xaoip3 state_b reset_b  lower vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xaoip4 state_b state    lower vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * state feedback
-xstn state state_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xstp state state_b vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xstn state state_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstp state state_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switch drivers
-* q and qb are the only gates of xsw1 and xsw2, so exactly one capacitor is held.
-xqn  q  state_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF switch gate in about 0.3 ns
-xqp  q  state_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqbn qb state   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqbp qb state   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* q is taken from state, after the feedback has closed, and never from state_b.
+* Otherwise C1 discharges and cmp1 falls before state has flipped, and a short
+* set pulse is lost (seen at ff_hot). q and qb are the only gates of xsw1 and
+* xsw2, so exactly one capacitor is held.
+xqpn  q_pre state   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xqpp  q_pre state   vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xqn   q     q_pre   vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ 50 fF switch gate in about 0.3 ns
+xqp   q     q_pre   vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xqbn  qb    state   vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ same drive as q
+xqbp  qb    state   vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * output buffer
-xbufn fout state vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buf_2 input and 50 fF in about 1 ns
-xbufp fout state vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfpn  f_pre q_pre   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfpp  f_pre q_pre   vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xbufn fout  f_pre   vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ buf_2 input and 50 fF in about 1 ns
+xbufp fout  f_pre   vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 .ends ledra_osc

@@ -1,0 +1,31 @@
+* Ledra current: mean supply current at full-scale input
+
+* Channel A at 0.45 V, unselected inputs at 0.20 V and 0.35 V. The mean is
+* taken over ten periods, from the fifth rising edge of fout.
+
+.param code_a = 32
+.param code_b = 32
+.param code_c = 32
+.param t_en   = 0.2u
+
+.include spice/ledra.spice
+.include bench/drive.spice
+
+vvin_a vin_a_s 0 0.45
+vvin_b vin_b_s 0 0.20
+vvin_c vin_c_s 0 0.35
+vsel0  sel0_s  0 0
+vsel1  sel1_s  0 0
+
+.control
+set num_threads=1
+save v(fout) v(vdd) i(vsupply)
+tran 1n 16u
+let half = v(vdd)[0]/2
+meas tran t_first when v(fout)=$&half rise=5
+meas tran t_last  when v(fout)=$&half rise=15
+meas tran i_mean avg i(vsupply) from=$&t_first to=$&t_last
+let idd = -i_mean*1e6
+echo "idd_ua = $&idd"
+.endc
+.end

@@ -1,0 +1,168 @@
+# ==============================================================================
+# match.py  Trim search and channel match in one ngspice session
+# ==============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ledra.measure import crossings
+from ledra.ngshared import Session, SimulationError
+
+CHANNELS = "abc"
+BITS = 6
+MID_CODE = 32
+LOW_INPUT = 0.10
+FULL_INPUT = 0.45
+MATCH_INPUT = 0.30
+TRIAL_SETTLE, TRIAL_MEASURE = 2, 1
+FINAL_SETTLE, FINAL_MEASURE = 2, 4
+RUN_LIMIT = 40
+
+# unselected inputs, chosen unequal to each other and to every selected level
+IDLE_LEVELS = {LOW_INPUT: (0.25, 0.40), FULL_INPUT: (0.20, 0.35), MATCH_INPUT: (0.15, 0.40)}
+
+
+def binary_search(measure, target, bits=BITS):
+    """Code whose frequency is nearest target, MSB first, then the final
+    code's two neighbours. A higher code gives a higher frequency."""
+    code = 0
+    tried = {}
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        tried[trial] = measure(trial)
+        if tried[trial] <= target:
+            code = trial
+    for candidate in (code - 1, code, code + 1):
+        if 0 <= candidate < (1 << bits) and candidate not in tried:
+            tried[candidate] = measure(candidate)
+    near = [c for c in (code - 1, code, code + 1) if c in tried]
+    return min(near, key=lambda c: (abs(tried[c] - target), c))
+
+
+def spread_pct(freqs, full_scale):
+    if full_scale <= 0:
+        raise ValueError("full scale must be positive")
+    values = list(freqs)
+    if len(values) < 2:
+        raise ValueError("a spread needs two channels at least")
+    return (max(values) - min(values)) / full_scale * 100.0
+
+
+class ChannelRun:
+    """One transient of one channel, halted to change code or input."""
+
+    def __init__(self, session, channel, vdd, period_guess):
+        self.session = session
+        self.channel = channel
+        self.half = vdd / 2
+        self.vdd = vdd
+        self.period = period_guess
+        self.now = 0.0
+        self.started = False
+
+    def set_code(self, code):
+        for bit in range(BITS):
+            level = self.vdd if (code >> bit) & 1 else 0.0
+            self.session.command(f"alter vt{self.channel}{bit} dc={level}")
+
+    def set_input(self, level):
+        idle = iter(IDLE_LEVELS[level])
+        for channel in CHANNELS:
+            value = level if channel == self.channel else next(idle)
+            self.session.command(f"alter vvin_{channel} dc={value}")
+
+    def frequency(self, settle, count):
+        start = self.now
+        needed = settle + count + 1
+        for _ in range(RUN_LIMIT):
+            remaining = needed - len(self._edges(start)) if self.started else needed
+            stop = self.now + max(remaining, 1) * self.period * 1.2
+            self.session.run_until(stop, first=None if self.started else "tran 1n 10m")
+            self.started = True
+            self.now = stop
+            edges = self._edges(start)
+            if len(edges) >= needed:
+                window = edges[settle:settle + count + 1]
+                self.period = (window[-1] - window[0]) / count
+                self.now = window[-1]
+                return 1.0 / self.period
+        raise SimulationError(f"channel {self.channel}: fewer than {needed} periods after {RUN_LIMIT} runs")
+
+    def _edges(self, start):
+        time = self.session.vector("time")
+        fout = self.session.vector("v(fout)")
+        edges = crossings(time, fout, self.half, "rise")
+        return edges[edges > start]
+
+
+def netlist(header, cells, root, vdd):
+    lines = ["* ledra match", f".include {header}", f".include {cells}",
+             f".include {root / 'spice' / 'ledra.spice'}",
+             ".param code_a = 32", ".param code_b = 32", ".param code_c = 32", ".param t_en = 0.2u",
+             f".include {root / 'bench' / 'drive.spice'}"]
+    for channel in CHANNELS:
+        lines.append(f"vvin_{channel} vin_{channel}_s 0 dc 0.3")
+    lines += ["vsel0 sel0_s 0 dc 0", "vsel1 sel1_s 0 dc 0", ".end"]
+    return lines
+
+
+def select(session, channel, vdd):
+    index = CHANNELS.index(channel)
+    session.command(f"alter vsel0 dc={vdd if index & 1 else 0}")
+    session.command(f"alter vsel1 dc={vdd if index & 2 else 0}")
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    session = Session(log_path=folder / "match.log")
+    for setting in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue"):
+        session.command(setting)
+    session.load(netlist(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, vdd))
+    session.command("save v(fout)")
+
+    trimmed, untrimmed, codes = {}, {}, {}
+    full_scale = target = None
+    for channel in CHANNELS:
+        select(session, channel, vdd)
+        run = ChannelRun(session, channel, vdd, period_guess=1.0 / (3.3e6 * LOW_INPUT))
+        run.set_code(MID_CODE)
+        if channel == "a":
+            run.set_input(FULL_INPUT)
+            run.period = 1.0 / (3.3e6 * FULL_INPUT)
+            full_scale = run.frequency(FINAL_SETTLE, FINAL_MEASURE)
+            run.set_input(LOW_INPUT)
+            low = run.frequency(TRIAL_SETTLE, TRIAL_MEASURE)
+            target = (full_scale - low) / (FULL_INPUT - LOW_INPUT) * LOW_INPUT
+        run.set_input(MATCH_INPUT)
+        untrimmed[channel] = run.frequency(FINAL_SETTLE, FINAL_MEASURE)
+
+        run.set_input(LOW_INPUT)
+
+        def trial(code):
+            run.set_code(code)
+            return run.frequency(TRIAL_SETTLE, TRIAL_MEASURE)
+
+        codes[channel] = binary_search(trial, target)
+        run.set_code(codes[channel])
+        run.set_input(MATCH_INPUT)
+        trimmed[channel] = run.frequency(FINAL_SETTLE, FINAL_MEASURE)
+        session.command("destroy all")
+
+    for channel in CHANNELS:
+        print(f"# channel {channel}: code {codes[channel]}, f(0.3 V) {untrimmed[channel] / 1e6:.5f} MHz "
+              f"at code 32, {trimmed[channel] / 1e6:.5f} MHz trimmed")
+    print(f"# full scale of channel a {full_scale / 1e6:.5f} MHz, trim target {target / 1e6:.5f} MHz")
+    print(f"match_pct = {spread_pct(trimmed.values(), full_scale):.4f}")
+    print(f"untrimmed_pct = {spread_pct(untrimmed.values(), full_scale):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, KeyError, ValueError) as error:
+        print(f"match: {error}", file=sys.stderr)
+        sys.exit(1)
