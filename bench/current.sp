@@ -17,10 +17,14 @@ vvin_c vin_c_s 0 0.35
 vsel0  sel0_s  0 0
 vsel1  sel1_s  0 0
 
+* 2 ns steps keep the period within 0.3 % of a 1 ns run at half the cost. Gear
+* integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
+.option klu method=gear
+
 .control
 set num_threads=1
 save v(fout) v(vdd) i(vsupply)
-tran 1n 16u
+tran 2n 16u
 let half = v(vdd)[0]/2
 meas tran t_first when v(fout)=$&half rise=5
 meas tran t_last  when v(fout)=$&half rise=15

@@ -31,22 +31,26 @@ bvin_c vin_c_s 0 v = {sel_c}*v(stair) + {1-sel_c}*{0.225*sel_a + 0.375*sel_b}
 vsel0  sel0_s 0 {vdd*sel_b}
 vsel1  sel1_s 0 {vdd*sel_c}
 
+* 2 ns steps keep the period within 0.3 % of a 1 ns run at half the cost. Gear
+* integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
+.option klu method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(stair) v(en)
-tran 1n 110u
+tran 2n 110u
 wrdata inl_a.dat v(fout) v(stair) v(en)
 alterparam sel_a = 0
 alterparam sel_b = 1
 reset
-tran 1n 110u
+tran 2n 110u
 wrdata inl_b.dat v(fout) v(stair) v(en)
 alterparam sel_b = 0
 alterparam sel_c = 1
 reset
-tran 1n 110u
+tran 2n 110u
 wrdata inl_c.dat v(fout) v(stair) v(en)
 .endc
 .end

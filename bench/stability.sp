@@ -10,9 +10,13 @@ Ledra V-I loop stability
 * ------------------------------------------------------------------------------
 vsupply   vdd       0  dc {vdd}
 
-vdrive_a  drive_a   0  dc 0.10
-vdrive_b  drive_b   0  dc 0.20
-vdrive_c  drive_c   0  dc 0.35
+.param level_a=0.10 level_b=0.20 level_c=0.35
+.param high_sel0=0 high_sel1=0
+.param probe_v=0 probe_i=0
+
+vdrive_a  drive_a   0  dc {level_a}
+vdrive_b  drive_b   0  dc {level_b}
+vdrive_c  drive_c   0  dc {level_c}
 rin_a     drive_a   vin_a  1k
 rin_b     drive_b   vin_b  1k
 rin_c     drive_c   vin_c  1k
@@ -26,8 +30,8 @@ ibias     vdd       ibias  dc 10u
 * Control pins
 * ------------------------------------------------------------------------------
 ven       en        0  dc {vdd}
-vsel0     sel0      0  dc 0
-vsel1     sel1      0  dc 0
+vsel0     sel0      0  dc {vdd*high_sel0}
+vsel1     sel1      0  dc {vdd*high_sel1}
 vhigh     trim_high 0  dc {vdd}
 vlow      trim_low  0  dc 0
 
@@ -48,58 +52,59 @@ cfout     fout_load 0 50f
 * ------------------------------------------------------------------------------
 * The series source carries the voltage run and the shunt source the current
 * run. Both stay at zero in the operating point, so the loop is closed there.
-vprobe    vg        vg_amp  dc 0 ac 0
-iprobe    0         vg      dc 0 ac 0
+vprobe    vg        vg_amp  dc 0 ac {probe_v}
+iprobe    0         vg      dc 0 ac {probe_i}
 
 .control
 set num_threads=1
 
-* The oscillator core has no stable operating point, so gmin and source
-* stepping always fail before the transient operating point that succeeds.
-* Skip them to halve the run time.
+* Every .ac starts from a freshly parsed circuit. The oscillator core has no
+* stable operating point, and a transient operating point that starts from the
+* previous case's state has been seen to stall at ss_cold.
 option gminsteps=0 srcsteps=0
 save v(vg) v(vg_amp) vprobe#branch
-let supply = @vsupply[dc]
 
 foreach channel 0 1 2
   foreach level 0.10 0.45
 
     * select and inputs
     if $channel eq 0
-      alter vdrive_a dc=$level
-      alter vdrive_b dc=0.20
-      alter vdrive_c dc=0.35
-      alter vsel0 dc=0
-      alter vsel1 dc=0
+      alterparam level_a=$level
+      alterparam level_b=0.20
+      alterparam level_c=0.35
+      alterparam high_sel0=0
+      alterparam high_sel1=0
       echo "channel A, input $level V"
     end
     if $channel eq 1
-      alter vdrive_a dc=0.20
-      alter vdrive_b dc=$level
-      alter vdrive_c dc=0.35
-      alter vsel0 dc=$&supply
-      alter vsel1 dc=0
+      alterparam level_a=0.20
+      alterparam level_b=$level
+      alterparam level_c=0.35
+      alterparam high_sel0=1
+      alterparam high_sel1=0
       echo "channel B, input $level V"
     end
     if $channel eq 2
-      alter vdrive_a dc=0.20
-      alter vdrive_b dc=0.35
-      alter vdrive_c dc=$level
-      alter vsel0 dc=0
-      alter vsel1 dc=$&supply
+      alterparam level_a=0.20
+      alterparam level_b=0.35
+      alterparam level_c=$level
+      alterparam high_sel0=0
+      alterparam high_sel1=1
       echo "channel C, input $level V"
     end
 
     * voltage run
-    alter vprobe acmag=1
-    alter iprobe acmag=0
+    alterparam probe_v=1
+    alterparam probe_i=0
+    reset
     ac dec 20 10 1g
     let tv = -v(vg_amp)/v(vg)
     set voltage_plot = $curplot
 
     * current run
-    alter vprobe acmag=0
-    alter iprobe acmag=1
+    alterparam probe_v=0
+    alterparam probe_i=1
+    reset
     ac dec 20 10 1g
     let ir = -vprobe#branch
     let ti = -ir/(ir + 1)

@@ -25,23 +25,27 @@ vsel1  sel1_s  0 0
 * held capacitors sit at zero in reset, so a zero preset changes nothing
 .ic v(xdut.xcore.xosc.c1)={preset} v(xdut.xcore.xosc.c2)={preset}
 
+* 2 ns steps keep the period within 0.3 % of a 1 ns run at half the cost. Gear
+* integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
+.option klu method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(en) v(vref)
-tran 1n 45u
+tran 2n 45u
 wrdata startup_low.dat v(fout) v(en) v(vref)
 
 alterparam vsel = 0.45
 reset
-tran 1n 14u
+tran 2n 14u
 wrdata startup_full.dat v(fout) v(en) v(vref)
 
 alterparam vref0 = 0
 alterparam t_vref = 2.5u
 reset
-tran 1n 16u
+tran 2n 16u
 wrdata startup_vref.dat v(fout) v(en) v(vref)
 
 alterparam vref0 = 0.5
@@ -49,7 +53,7 @@ alterparam t_vref = 1u
 alterparam en0 = 1
 alterparam preset = 1
 reset
-tran 1n 14u
+tran 2n 14u
 wrdata startup_preset.dat v(fout) v(en) v(vref)
 .endc
 .end

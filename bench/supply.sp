@@ -19,21 +19,25 @@ vvin_c vin_c_s 0 0.40
 vsel0  sel0_s  0 0
 vsel1  sel1_s  0 0
 
+* 2 ns steps keep the period within 0.3 % of a 1 ns run at half the cost. Gear
+* integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
+.option klu method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(en)
-tran 1n 9u
+tran 2n 9u
 wrdata supply_full.dat v(fout) v(en)
 alterparam vsel = 0.30
 alterparam vdd = 1.62
 reset
-tran 1n 12u
+tran 2n 12u
 wrdata supply_low.dat v(fout) v(en)
 alterparam vdd = 1.98
 reset
-tran 1n 12u
+tran 2n 12u
 wrdata supply_high.dat v(fout) v(en)
 .endc
 .end

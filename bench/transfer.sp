@@ -22,10 +22,14 @@ vvin_c vin_c_s 0 pwl(0 0.35 {t_b} 0.35 {t_b+1n} 0.20 {t_c} 0.20 {t_c+1n} 0.45)
 vsel0  sel0_s  0 pwl(0 0 {t_b} 0 {t_b+1n} {vdd} {t_c} {vdd} {t_c+1n} 0)
 vsel1  sel1_s  0 pwl(0 0 {t_c} 0 {t_c+1n} {vdd})
 
+* 2 ns steps keep the period within 0.3 % of a 1 ns run at half the cost. Gear
+* integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
+.option klu method=gear
+
 .control
 set num_threads=1
 save v(fout) v(sel0_s) v(sel1_s) v(en)
-tran 1n 25u
+tran 2n 25u
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.dat v(fout) v(sel0_s) v(sel1_s) v(en)

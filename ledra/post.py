@@ -65,8 +65,9 @@ def transfer(folder, vdd):
     return [("f_fs_mhz", found[channel] / 1e6) for channel in "abc"]
 
 
-def inl(folder, vdd):
-    figures = []
+def staircase(folder, vdd):
+    """Frequency at each staircase level, channel by channel."""
+    result = {}
     for channel in "abc":
         wave = read_wrdata(folder / f"inl_{channel}.dat")
         edges = fout_edges(wave, vdd)
@@ -80,9 +81,13 @@ def inl(folder, vdd):
         if sorted(freqs) != list(INL_LEVELS):
             raise MeasureError(f"channel {channel}: levels {sorted(freqs)} measured, eight needed")
         inputs = np.array(sorted(freqs))
-        values = np.array([freqs[v] for v in inputs])
-        figures.append(("inl_pct", endpoint_inl(inputs, values, values[-1])))
-    return figures
+        result[channel] = (inputs, np.array([freqs[v] for v in inputs]))
+    return result
+
+
+def inl(folder, vdd):
+    return [("inl_pct", endpoint_inl(inputs, values, values[-1]))
+            for inputs, values in staircase(folder, vdd).values()]
 
 
 def supply(folder, vdd):

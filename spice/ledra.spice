@@ -18,7 +18,7 @@ xctrl en sel0 sel1
 + vdd vss ledra_ctrl
 
 * bias lines
-xbias ibias active active_b vbp vbn vbc vbcmp vbdac vbdacp vdd vss ledra_bias
+xbias ibias active active_b vbp vbn vbc vbcmp vbdac vdd vss ledra_bias
 
 * V-I loop
 xopamp vin_a vin_b vin_c vfb vg_amp pair_on_b0 pair_on_b1 pair_on_b2 active_b vbp vdd vss ledra_opamp
@@ -27,7 +27,7 @@ xvi vg vfb iin vss ledra_vi
 * mirror and trim
 xmirror iin ich1 ich2 vbc vdd ledra_mirror
 xdac dac0 dac1 dac2 dac3 dac4 dac5 dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5
-+ iin vbdac vbdacp vdd vss ledra_dac
++ iin vbdac vdd vss ledra_dac
 
 * oscillator core
 xosc ich1 ich2 vref active active_b vbcmp vbn fout vdd vss ledra_osc

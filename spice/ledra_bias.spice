@@ -6,9 +6,8 @@
 *   vbp, vbcmp   pfet_01v8_lvt  w=4  l=1  source at vdd
 *   vbn          nfet_01v8      w=2  l=1  source at vss
 *   vbdac        nfet_01v8      w=0.5 l=20, 37.5 nA (one DAC unit)
-*   vbdacp       pfet_01v8_lvt  w=0.5 l=20, 37.5 nA (one pedestal unit)
 
-.subckt ledra_bias ibias active active_b vbp vbn vbc vbcmp vbdac vbdacp vdd vss
+.subckt ledra_bias ibias active active_b vbp vbn vbc vbcmp vbdac vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference diode and vbn
@@ -47,36 +46,12 @@ xpoffv vbc    active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * ------------------------------------------------------------------------------
 * DAC and pedestal unit lines
 * ------------------------------------------------------------------------------
-* 0.3 uA into 8 DAC units, width set at tt because of the narrow-width shift
-xpdn   vbdac  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.52 l=1 ad=0.15 as=0.15 pd=2.08 ps=2.08
-xdn1   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdn2   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdn3   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdn4   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdn5   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdn6   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdn7   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdn8   vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The 63 DAC and 32 pedestal units hold about 5 pF of gate. A diode of the
+* units' own size would take some 10 us to charge them, so the line is set by
+* a quarter-length diode at four times the unit current (nearly the same V_GS).
+xpdn   vbdac  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1 ad=4.18 as=4.18 pd=29.4 ps=29.4
+xdn    vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * standard-Vt and long, because the leakage of a 37.5 nA line must stay far below it
 xnoffd vbdac  active_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
-
-* 8 DAC units feed 8 pedestal units, so the pedestal equals code 32
-xnpp1  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnpp2  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnpp3  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnpp4  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnpp5  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnpp6  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnpp7  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnpp8  vbdacp vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdp1   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdp2   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdp3   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdp4   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdp5   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdp6   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdp7   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdp8   vbdacp vbdacp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpoffd vbdacp active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.68 ps=1.68
 
 .ends ledra_bias
