@@ -21,7 +21,11 @@ rin_a     drive_a   vin_a  1k
 rin_b     drive_b   vin_b  1k
 rin_c     drive_c   vin_c  1k
 
-vdrive_r  drive_ref 0  dc 0.5
+* vref is parked at vdd, so neither comparator trips and the core rests with
+* one capacitor held and the other at the mirror's compliance. The operating
+* point then exists, and the V-I loop, which ends at the mirror input, is the
+* same as in oscillation.
+vdrive_r  drive_ref 0  dc {vdd}
 rref      drive_ref vref   1k
 
 ibias     vdd       ibias  dc 10u
@@ -58,10 +62,8 @@ iprobe    0         vg      dc 0 ac {probe_i}
 .control
 set num_threads=1
 
-* Every .ac starts from a freshly parsed circuit. The oscillator core has no
-* stable operating point, and a transient operating point that starts from the
-* previous case's state has been seen to stall at ss_cold.
-option gminsteps=0 srcsteps=0
+set wr_singlescale
+set wr_vecnames
 save v(vg) v(vg_amp) vprobe#branch
 
 foreach channel 0 1 2
@@ -112,14 +114,7 @@ foreach channel 0 1 2
     * loop gain and margin
     let tvr = {$voltage_plot}.tv
     let loop = (tvr*ti - 1)/(tvr + ti + 2)
-    let loop_db = db(loop)
-    let loop_deg = 180/pi*cph(loop)
-    meas ac f_unity when loop_db=0 fall=1
-    meas ac phase_unity find loop_deg at=f_unity
-    let pm = 180 + phase_unity
-    let gbw = f_unity/1e6
-    echo "pm_deg = $&pm"
-    echo "gbw_mhz = $&gbw"
+    wrdata stability_{$channel}_{$level}.dat loop
   end
 end
 .endc

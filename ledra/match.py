@@ -59,7 +59,7 @@ class ChannelRun:
         self.half = vdd / 2
         self.vdd = vdd
         self.period = period_guess
-        self.now = 0.0
+        self.simulated = 0.0
         self.started = False
 
     def set_code(self, code):
@@ -74,19 +74,20 @@ class ChannelRun:
             self.session.command(f"alter vvin_{channel} dc={value}")
 
     def frequency(self, settle, count):
-        start = self.now
+        # count only edges after the last change, which took effect at the
+        # time simulated so far
+        start = self.simulated
         needed = settle + count + 1
         for _ in range(RUN_LIMIT):
-            remaining = needed - len(self._edges(start)) if self.started else needed
-            stop = self.now + max(remaining, 1) * self.period * 1.2
-            self.session.run_until(stop, first=None if self.started else "tran 1n 10m")
+            found = len(self._edges(start)) if self.started else 0
+            stop = self.simulated + max(needed - found, 1) * self.period * 1.2
+            self.session.run_until(stop, first=None if self.started else "tran 2n 10m")
             self.started = True
-            self.now = stop
+            self.simulated = self.session.vector("time")[-1]
             edges = self._edges(start)
             if len(edges) >= needed:
                 window = edges[settle:settle + count + 1]
                 self.period = (window[-1] - window[0]) / count
-                self.now = window[-1]
                 return 1.0 / self.period
         raise SimulationError(f"channel {self.channel}: fewer than {needed} periods after {RUN_LIMIT} runs")
 
@@ -104,7 +105,7 @@ def netlist(header, cells, root, vdd):
              f".include {root / 'bench' / 'drive.spice'}"]
     for channel in CHANNELS:
         lines.append(f"vvin_{channel} vin_{channel}_s 0 dc 0.3")
-    lines += ["vsel0 sel0_s 0 dc 0", "vsel1 sel1_s 0 dc 0", ".end"]
+    lines += ["vsel0 sel0_s 0 dc 0", "vsel1 sel1_s 0 dc 0", ".option klu method=gear", ".end"]
     return lines
 
 
@@ -122,11 +123,14 @@ def main():
     for setting in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue"):
         session.command(setting)
     session.load(netlist(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, vdd))
-    session.command("save v(fout)")
 
     trimmed, untrimmed, codes = {}, {}, {}
     full_scale = target = None
     for channel in CHANNELS:
+        # reset puts the circuit back at time zero, so the new transient's
+        # breakpoints are not taken as lying in the past
+        session.command("reset")
+        session.command("save v(fout)")
         select(session, channel, vdd)
         run = ChannelRun(session, channel, vdd, period_guess=1.0 / (3.3e6 * LOW_INPUT))
         run.set_code(MID_CODE)
@@ -144,13 +148,14 @@ def main():
 
         def trial(code):
             run.set_code(code)
-            return run.frequency(TRIAL_SETTLE, TRIAL_MEASURE)
+            value = run.frequency(TRIAL_SETTLE, TRIAL_MEASURE)
+            print(f"# channel {channel}: code {code:2d}, f(0.10 V) {value / 1e6:.5f} MHz")
+            return value
 
         codes[channel] = binary_search(trial, target)
         run.set_code(codes[channel])
         run.set_input(MATCH_INPUT)
         trimmed[channel] = run.frequency(FINAL_SETTLE, FINAL_MEASURE)
-        session.command("destroy all")
 
     for channel in CHANNELS:
         print(f"# channel {channel}: code {codes[channel]}, f(0.3 V) {untrimmed[channel] / 1e6:.5f} MHz "

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ledra.measure import MeasureError, crossings, endpoint_inl, startup_periods
+from ledra.measure import MeasureError, crossings, endpoint_inl, phase_margin, startup_periods
 from ledra.waveform import WaveformError, read_wrdata
 
 # ------------------------------------------------------------------------------
@@ -53,16 +53,20 @@ def transfer(folder, vdd):
     wave = read_wrdata(folder / "transfer.dat")
     edges = fout_edges(wave, vdd)
     code = (wave["v(sel0_s)"] > vdd / 2).astype(int) + 2 * (wave["v(sel1_s)"] > vdd / 2).astype(int)
+    # the exchanged-level run of channel C shows as code 3 here
+    code = np.where((code == 2) & (wave["v(vin_a_s)"] > 0.3), 3, code)
     start = enable_time(wave, vdd)
     found = {}
     for begin, end, value in segments(wave.scale, code):
-        if end <= start or value > 2:
+        if end <= start:
             continue
-        found["abc"[value]] = mean_frequency(edges, max(begin, start), end, TRANSFER_SKIP,
-                                             TRANSFER_MEASURE, f"channel {'abc'[value]}")
-    if sorted(found) != ["a", "b", "c"]:
-        raise MeasureError(f"channels measured: {sorted(found)}, all three needed")
-    return [("f_fs_mhz", found[channel] / 1e6) for channel in "abc"]
+        found[value] = mean_frequency(edges, max(begin, start), end, TRANSFER_SKIP,
+                                      TRANSFER_MEASURE, f"select case {value}")
+    if sorted(found) != [0, 1, 2, 3]:
+        raise MeasureError(f"cases measured: {sorted(found)}, four needed")
+    figures = [("f_fs_mhz", found[case] / 1e6) for case in range(4)]
+    figures.append(("idle_shift_pct", abs(found[3] - found[2]) / found[2] * 100.0))
+    return figures
 
 
 def staircase(folder, vdd):
@@ -121,7 +125,21 @@ def startup(folder, vdd):
     return figures
 
 
-BENCHES = {"transfer": transfer, "inl": inl, "supply": supply, "startup": startup}
+def stability(folder, vdd):
+    margins, bandwidths = [], []
+    for channel in range(3):
+        for level in ("0.10", "0.45"):
+            wave = read_wrdata(folder / f"stability_{channel}_{level}.dat")
+            loop = wave["loop"]
+            margins.append(("pm_deg", phase_margin(wave.scale, loop)))
+            magnitude = np.abs(loop)
+            unity = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+            bandwidths.append(("gbw_mhz", wave.scale[unity[0] + 1] / 1e6))
+    return margins + bandwidths
+
+
+BENCHES = {"transfer": transfer, "inl": inl, "supply": supply, "startup": startup,
+           "stability": stability}
 
 
 def main(argv):

@@ -48,7 +48,7 @@ xpoffv vbc    active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * ------------------------------------------------------------------------------
 * The 63 DAC and 32 pedestal units hold about 5 pF of gate. A diode of the
 * units' own size would take some 10 us to charge them, so the line is set by
-* a quarter-length diode at four times the unit current (nearly the same V_GS).
+* 32 quarter-length diodes at 3.6 uA, a width set at tt for 37.5 nA a unit.
 xpdn   vbdac  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1 ad=4.18 as=4.18 pd=29.4 ps=29.4
 xdn    vbdac  vbdac vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * standard-Vt and long, because the leakage of a 37.5 nA line must stay far below it

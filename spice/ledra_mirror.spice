@@ -2,7 +2,7 @@
 * ledra_mirror.spice  Low-voltage cascoded PMOS current mirror
 * ==============================================================================
 
-* The outputs are 4.2 % wider than the input (k_m), which makes up for the
+* The outputs are 3.2 % wider than the input (k_m), which makes up for the
 * loop delay that lengthens every half period, so full scale lands at tt.
 
 .subckt ledra_mirror iin ich1 ich2 vbc vdd
@@ -24,25 +24,25 @@ xci4  iin  vbc  gi   vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=
 * ------------------------------------------------------------------------------
 * Output to C1
 * ------------------------------------------------------------------------------
-xma1  ga   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=4 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xma2  ga   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=4 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xma3  ga   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=4 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xma4  ga   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=4 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xca1  ich1 vbc  ga   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=1 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xca2  ich1 vbc  ga   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=1 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xca3  ich1 vbc  ga   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=1 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xca4  ich1 vbc  ga   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=1 ad=3.02 as=3.02 pd=21.42 ps=21.42
+xma1  ga   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=4 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xma2  ga   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=4 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xma3  ga   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=4 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xma4  ga   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=4 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xca1  ich1 vbc  ga   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=1 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xca2  ich1 vbc  ga   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=1 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xca3  ich1 vbc  ga   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=1 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xca4  ich1 vbc  ga   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=1 ad=2.99 as=2.99 pd=21.22 ps=21.22
 
 * ------------------------------------------------------------------------------
 * Output to C2
 * ------------------------------------------------------------------------------
-xmb1  gb   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=4 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xmb2  gb   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=4 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xmb3  gb   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=4 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xmb4  gb   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=4 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xcb1  ich2 vbc  gb   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=1 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xcb2  ich2 vbc  gb   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=1 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xcb3  ich2 vbc  gb   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=1 ad=3.02 as=3.02 pd=21.42 ps=21.42
-xcb4  ich2 vbc  gb   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.42 l=1 ad=3.02 as=3.02 pd=21.42 ps=21.42
+xmb1  gb   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=4 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xmb2  gb   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=4 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xmb3  gb   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=4 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xmb4  gb   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=4 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xcb1  ich2 vbc  gb   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=1 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xcb2  ich2 vbc  gb   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=1 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xcb3  ich2 vbc  gb   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=1 ad=2.99 as=2.99 pd=21.22 ps=21.22
+xcb4  ich2 vbc  gb   vdd  sky130_fd_pr__pfet_01v8_lvt w=10.32 l=1 ad=2.99 as=2.99 pd=21.22 ps=21.22
 
 .ends ledra_mirror

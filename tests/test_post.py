@@ -32,30 +32,38 @@ def write(path, columns):
 
 
 def transfer_case(folder, freqs):
-    time = np.arange(0, 25e-6, 2e-9)
-    bounds = [(0.2e-6, 9e-6), (9e-6, 17e-6), (17e-6, 25e-6)]
+    time = np.arange(0, 33e-6, 2e-9)
+    bounds = [(0.2e-6, 9e-6), (9e-6, 17e-6), (17e-6, 25e-6), (25e-6, 33e-6)]
     fout = square(time, [(start, stop, f) for (start, stop), f in zip(bounds, freqs)])
     sel0 = np.where((time >= 9e-6) & (time < 17e-6), VDD, 0.0)
     sel1 = np.where(time >= 17e-6, VDD, 0.0)
     enable = np.where(time >= 0.2e-6, VDD, 0.0)
+    vin_a = np.select([time < 9e-6, time < 17e-6, time < 25e-6], [0.45, 0.35, 0.20], 0.35)
     write(folder / "transfer.dat", {"time": time, "v(fout)": fout, "v(sel0_s)": sel0,
-                                    "v(sel1_s)": sel1, "v(en)": enable})
+                                    "v(sel1_s)": sel1, "v(en)": enable, "v(vin_a_s)": vin_a})
+
+
+def figures(folder):
+    result = post.transfer(folder, VDD)
+    return [v for n, v in result if n == "f_fs_mhz"], dict(result)["idle_shift_pct"]
 
 
 def test_transfer_known_frequencies(tmp_path):
-    transfer_case(tmp_path, [1.5e6, 1.2e6, 1.8e6])
-    values = [value for name, value in post.transfer(tmp_path, VDD)]
-    assert values == pytest.approx([1.5, 1.2, 1.8], rel=2e-3)
+    transfer_case(tmp_path, [1.5e6, 1.2e6, 1.8e6, 1.809e6])
+    values, shift = figures(tmp_path)
+    assert values == pytest.approx([1.5, 1.2, 1.8, 1.809], rel=2e-3)
+    assert shift == pytest.approx(0.5, rel=0.05)
 
 
 def test_transfer_channel_order_follows_select(tmp_path):
-    transfer_case(tmp_path, [1.8e6, 1.5e6, 1.2e6])
-    values = [value for name, value in post.transfer(tmp_path, VDD)]
-    assert values == pytest.approx([1.8, 1.5, 1.2], rel=2e-3)
+    transfer_case(tmp_path, [1.8e6, 1.5e6, 1.2e6, 1.194e6])
+    values, shift = figures(tmp_path)
+    assert values == pytest.approx([1.8, 1.5, 1.2, 1.194], rel=2e-3)
+    assert shift == pytest.approx(0.5, rel=0.05)
 
 
 def test_transfer_too_short_fails(tmp_path):
-    transfer_case(tmp_path, [1.5e6, 1.2e6, 0.3e6])
+    transfer_case(tmp_path, [1.5e6, 1.2e6, 0.3e6, 0.3e6])
     with pytest.raises(MeasureError):
         post.transfer(tmp_path, VDD)
 

@@ -1,0 +1,148 @@
+=========================
+Ledra design review table
+=========================
+
+The plan was reviewed before design work, and a second reading of it raised
+two more cases (S1 and S2). The table below keeps each finding with its
+failing case, severity, fix and the test or run that covers it. Runs named
+"stage 2" or "stage 3" belong to parts that are not built yet and stand in
+signoff/pending.
+
+1. Findings
+===========
+
+The findings R1 to R7 are serious, R8 to R11 and S1 to S2 minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ff_hot, 0.45 V, en rising: five full-scale periods last 2.6 us while
+       the loop and bias were allowed 3 us.
+     - serious
+     - Loop, bias, cascode and DAC lines sized to settle within 2 us at
+       ff_hot. The DAC line is driven by a quarter-length diode at 3.6 uA.
+     - startup row at every corner, including ff_hot and ss_hot; crossing
+       run with low passives in stage 2.
+   * - R2
+     - ss_hot, 0.10 V, trimmed code: a comparator sized at the tt ramp takes
+       about 19 ns and the loop 21 to 23 ns.
+     - serious
+     - Comparators designed for 14 ns at that case, latch and driver 2 ns.
+     - loop_delay row at every corner (bench delay), ss_hot included.
+   * - R3
+     - tt, 0.45 V, clk running: the counter's current was in no deck.
+     - serious
+     - clk at 20 MHz, clock-gated code register, ledra_digital as kit-cell
+       SPICE in the current and system decks.
+     - stage 3: supply_current row with ledra_digital, system deck.
+   * - R4
+     - Model at 0.45 V, tt and ff_hot: the held capacitor starts at I R_on.
+     - serious
+     - Discharge switches of 20/0.15 um, 55 ohm at ss_hot (C R_on 0.62 ns,
+       C dR_on 0.10 ns over the supply range).
+     - supply_shift row at every corner and temperature; model_agreement row
+       in stage 3.
+   * - R5
+     - Any corner, vref below the held capacitor for longer than a ramp: both
+       comparators high lock up an ordinary SR latch.
+     - serious
+     - Set-dominant latch (an AOI211), switches driven by q and qb only.
+     - startup row, cases with vref rising 2 us after en and with both
+       capacitors preset to 1 V.
+   * - R6
+     - Match bench, 8 samples: a restart for each code costs 116 to 150
+       core-minutes.
+     - serious
+     - One transient per channel in one libngspice session, halted to change
+       the code, trials of two settling periods and one measured period.
+     - match bench structure (ledra/match.py) and its CPU time in CI.
+   * - R7
+     - Counter pins run and code[19:0] shared names with control outputs.
+     - serious
+     - Internal nets are active/active_b and dac/dac_b.
+     - net names in spice/ledra.spice and rtl/ledra_ctrl.sv; system deck
+       and logic bench in stage 3.
+   * - R8
+     - Input pair drain at 0.10 V: the worst skew is fast PMOS with slow NMOS
+       at 105 C.
+     - minor
+     - The shared load is an nfet_01v8_lvt in weak inversion.
+     - op-amp crossing run at fs and sf, 1.62 V, -40 C and 105 C (section 2).
+   * - R9
+     - A B to C change passes through sel = 3 and powered the channel down.
+     - minor
+     - sel = 3 acts after a filter of at least 20 ns at every corner (27 ns
+       at ff_hot).
+     - control logic deck (5 ns glitches and a 19 ns code 3 at four corners);
+       mode-change runs in stage 2.
+   * - R10
+     - Tester trim: a gate that spans a code write mixes two periods.
+     - minor
+     - The tester back end discards the first code after each write.
+     - stage 3: trim procedure test against the counter RTL.
+   * - R11
+     - INL bow at ff_hot: 18 to 20 ns of delay bows the transfer 1.0 to
+       1.1 %.
+     - minor
+     - Loop delay designed for 16 ns (11 ns measured worst).
+     - inl and loop_delay rows at ff_hot.
+   * - S1
+     - Skewed crossings said to be named backwards, so the hard headroom case
+       (fast PMOS, slow NMOS, 105 C) would never run.
+     - minor
+     - None needed. The kit's models were checked: at 105 C its fs corner
+       raises nfet_01v8 V_GS by 31 mV and lowers pfet_01v8_lvt V_SG by
+       141 mV against tt, so fs is fast PMOS with slow NMOS, as the plan
+       takes it. All four skewed crossings were run.
+     - op-amp crossing run (section 2).
+   * - S2
+     - Equal levels on all three inputs hide a swapped channel decode and any
+       pull of the unselected inputs on the selected channel.
+     - minor
+     - transfer, inl, match, supply, startup, delay and stability drive the
+       three inputs from separate sources, with the unselected ones at two
+       unequal levels away from the selected one. The transfer bench repeats
+       channel C with the two unselected levels exchanged.
+     - project row transfer.idle_shift_pct (at most 0.1 %) at every corner.
+
+2. Crossing runs
+================
+
+The op-amp and follower were run once outside CI on a block harness (bench
+bias and a PMOS diode for the mirror) at the skewed crossings of the kit. The
+table gives the smallest pair source-drain voltage at 0.10 V, the smallest
+headroom of the tail source and switch at 0.45 V, and the phase margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Pair V_SD at 0.10 V (V)
+     - Tail and switch at 0.45 V (V)
+     - Phase margin (deg)
+   * - fs, 1.62 V, 105 C
+     - 0.272
+     - 0.644
+     - 81.3 to 81.9
+   * - fs, 1.62 V, -40 C
+     - 0.341
+     - 0.469
+     - 83.2 to 83.7
+   * - sf, 1.62 V, 105 C
+     - 0.553
+     - 0.431
+     - 82.0 to 83.2
+   * - sf, 1.62 V, -40 C
+     - 0.626
+     - 0.255
+     - 83.4 to 84.0
+
+The budgets are 0.2 V for the pair and 0.17 V for the tail and switch. The
+other crossings and mode changes of the plan are stage 2 work.

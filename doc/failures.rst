@@ -1,0 +1,142 @@
+=============================
+Ledra design failures
+=============================
+
+Each entry gives the symptom, its cause, the fix and the run that showed it.
+Runs named "block harness" are development decks of a single block with bench
+sources around it; they were not kept in the project.
+
+1. Model limits of the kit
+==========================
+
+1.1 No pfet_01v8_lvt model below 0.35 um
+   Symptom: ngspice stopped with "could not find a valid modelname" on the
+   bias pull-ups and on the latch PMOS.
+   Cause: the kit bins pfet_01v8_lvt from L = 0.35 um only.
+   Fix: the power-down pull-ups are standard pfet_01v8, and the latch PMOS and
+   the op-amp devices use L >= 0.35 um.
+   Run: block harness of ledra_bias, ledra_mirror and ledra_dac at tt, and
+   block harness of ledra_osc at tt.
+
+1.2 lvt pull-up leakage on a 37.5 nA line
+   Symptom: the pedestal sourced 568 nA against 1486 nA of DAC current at
+   code 32 (ff_hot).
+   Cause: the off lvt PMOS that pulls the pedestal gate line to vdd leaked
+   hundreds of nA at 105 C into a line fed with 0.3 uA.
+   Fix: standard-Vt pull-ups and pull-downs, long ones on the DAC lines.
+   Run: block harness of ledra_bias and ledra_dac at ff_hot.
+
+1.3 Narrow-width shift of a 0.52 um PMOS
+   Symptom: the DAC sank 2.6 uA at code 32 instead of 1.2 uA.
+   Cause: the W = 1.2 um source meant for 0.3 uA carried twice that.
+   Fix: the DAC reference source is now wide (W = 14.4 um), and its width
+   was set at tt for a pedestal of 1.2 uA.
+   Run: block harness of ledra_bias and ledra_dac at tt.
+
+2. Mirror and DAC
+=================
+
+2.1 Mirror gain and nonlinearity
+   Symptom: output-to-input ratio 1.073 at 0.5 V and 1.087 at 0.05 V on the
+   capacitor node, and 0.5 % of full scale nonlinearity from 2 to 16 uA.
+   Cause: the mirror devices ran at V_SD = 0.17 to 0.22 V, close to
+   saturation, with L = 0.5 um cascodes.
+   Fix: mirror devices 4 x 10/4, cascodes 4 x 10/1 and a weaker cascode bias
+   diode (1/4), for V_SD of 0.28 V (ss_cold) to 0.41 V (ff_hot). The ratio
+   is 1.043, and the nonlinearity 0.02 % at tt and 0.16 % at ff_hot.
+   Run: block harness of ledra_bias, ledra_mirror and ledra_dac at tt,
+   ss_cold, ss_hot and ff_hot.
+
+2.2 DAC bias line settles in 10 us
+   Symptom: channel A's full-scale period drifted from 1.51 MHz to 1.61 MHz and
+   back over the first 9 us after en.
+   Cause: a 0.3 uA reference charged about 5 pF of DAC and pedestal gates.
+   Fix: the line is set by a quarter-length diode at four times the unit
+   current (3.6 uA in all). The first period after start-up is now within
+   0.3 % of the settled one.
+   Run: signoff sim signoff/ledra.toml transfer --corner tt.
+
+2.3 Pedestal against code 32
+   Symptom: with a quarter-length PMOS diode for the pedestal line, code 32
+   left a net sink of 230 nA at tt and 455 nA at ss_cold.
+   Cause: the short-length copy tracks the long units differently in NMOS and
+   PMOS.
+   Fix: the pedestal is 32 NMOS DAC units turned round by a 1:1 PMOS mirror,
+   so code 32 nets 7 nA at tt, 28 nA at ss_cold and 46 nA at ff_hot.
+   Run: block harness of ledra_bias and ledra_dac at all four corners.
+
+3. Op-amp and loop
+==================
+
+3.1 Pair drain headroom at fs, 105 C
+   Symptom: 0.08 V across the input pair at 0.10 V input and a loop gain of
+   33 dB.
+   Cause: W = 20, L = 1 pairs on a W = 10, L = 2 load.
+   Fix: W = 8, L = 3 pairs on a W = 20, L = 1 nfet_01v8_lvt load in weak
+   inversion, for 0.27 V.
+   Run: block harness of ledra_opamp and ledra_vi at fs, 1.62 V, 105 C.
+
+3.2 No operating point for the stability testbench
+   Symptom: every .ac operating point failed gmin and source stepping and fell
+   back to a transient one (110 s at tt); at ss_cold one case stalled for over
+   10 minutes.
+   Cause: the running oscillator has no DC solution.
+   Fix: the stability testbench parks vref at vdd, so the core rests with one
+   capacitor held. The V-I loop ends at the mirror input and is unchanged.
+   The testbench now takes 16 s at tt.
+   Run: signoff sim signoff/ledra.toml stability --corner tt.
+
+4. Oscillator core
+==================
+
+4.1 Lost set pulse
+   Symptom: C1 was discharged only part of the way and the frequency doubled
+   (0.73 MHz at 3.3 uA, ff_hot).
+   Cause: q was driven from state_b, so C1 discharged and cmp1 fell before
+   the latch feedback had closed.
+   Fix: q is taken from state, after the feedback.
+   Run: block harness of ledra_osc at ff_hot.
+
+5. Control logic
+================
+
+5.1 Select filter shorter than its Liberty figure
+   Symptom: a 19 ns sel = 3 pulse powered the channel down at ff_hot.
+   Cause: a 58-cell dlygate4sd3_1 chain, sized as 20.6 ns from the
+   ff_100C_1v95 Liberty, was 35 % faster in ngspice.
+   Fix: the filter is a gated ring of six clkdlybuf4s50_1 cells and a 4-bit
+   counter, checked in ngspice (27.1 ns at ff_hot).
+   Run: control logic deck at ff_hot.
+
+5.2 Delay chain too costly to simulate
+   Symptom: 746 transistors and 7 ms of CPU for each time point.
+   Fix: the ring and counter, mapped for area onto drive-1 cells, for 332
+   transistors.
+   Run: control logic deck at tt.
+
+5.3 dlygate4sd3_1 leakage in the ss models
+   Symptom: 508 nA in one cell at ss_hot, 3 uA for the block.
+   Fix: clkdlybuf4s50_1, which draws 0.01 nA.
+   Run: control logic leakage deck at ss_hot.
+
+6. Simulation
+=============
+
+6.1 Time step and the latch
+   Symptom: with a 10 ns maximum step the full-scale frequency read 15 to 30 %
+   high; with 2 ns trapezoidal steps the supply testbench at 105 C and 1.98 V
+   skipped a ramp now and then and read a 9 % shift.
+   Cause: trapezoidal ringing on the latch nodes undid a set, and coarse
+   steps shorten the loop delay.
+   Fix: frequency testbenches use Gear integration with a 2 ns maximum step,
+   which reads within 0.3 % of a 1 ns trapezoidal run. The delay testbench
+   keeps 1 ns steps.
+   Run: signoff sim of supply at tt (105 C) and of transfer at tt, each with
+   1, 2, 3, 5 and 10 ns steps.
+
+6.2 Whole-channel run time
+   Symptom: 46 s of CPU for 10 us of the whole channel at tt with 1 ns steps,
+   against 20 s.
+   Cause: about 560 MOSFETs (332 of them in ledra_ctrl) at every 1 ns step.
+   Fix: 2 ns Gear steps and the KLU solver, for about 19 s per 10 us.
+   Run: signoff sim signoff/ledra.toml transfer --corner tt.
