@@ -12,9 +12,9 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CTRL_JSON  := build/ctrl/ledra_ctrl.json
 CTRL_SPICE := build/spice/ledra_ctrl.spice
 
-.PHONY: all ctrl dac test transfer clean clean-ctrl
+.PHONY: all ctrl dac tables test transfer clean clean-ctrl
 
-all: ctrl dac
+all: ctrl dac tables
 
 # ------------------------------------------------------------------------------
 # Control logic
@@ -52,6 +52,14 @@ clean-ctrl:
 # The committed netlist must be what its script writes.
 dac: spice/ledra_dac.spice
 	$(PYTHON) scripts/dac_netlist.py --check
+
+# ------------------------------------------------------------------------------
+# Sizing tables (gm/ID and delay, tt)
+# ------------------------------------------------------------------------------
+
+tables:
+	$(PYTHON) scripts/gmid.py
+	$(PYTHON) scripts/delay_table.py
 
 # ------------------------------------------------------------------------------
 # Tests and the main job

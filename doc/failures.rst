@@ -140,3 +140,14 @@ sources around it; they were not kept in the project.
    Cause: about 560 MOSFETs (332 of them in ledra_ctrl) at every 1 ns step.
    Fix: 2 ns Gear steps and the KLU solver, for about 19 s per 10 us.
    Run: signoff sim signoff/ledra.toml transfer --corner tt.
+
+6.3 Trim search read stale periods
+   Symptom: every channel trimmed to code 3 and the trimmed spread at 0.3 V
+   came out 11 % below the untrimmed one.
+   Cause: after a change of code or input the search counted edges from the
+   last measured edge, while the transient had already run past it, so a
+   trial could be answered with periods of the previous setting. A second
+   channel's breakpoints also lay before the paused time of the first.
+   Fix: edges are counted from the time simulated when the change was made,
+   and each channel's transient starts after a reset.
+   Run: signoff sim signoff/ledra.toml match --corner tt.

@@ -123,14 +123,15 @@ def main():
     for setting in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue"):
         session.command(setting)
     session.load(netlist(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, vdd))
+    session.saves = ["v(fout)"]
 
     trimmed, untrimmed, codes = {}, {}, {}
     full_scale = target = None
     for channel in CHANNELS:
         # reset puts the circuit back at time zero, so the new transient's
         # breakpoints are not taken as lying in the past
+        session.command("destroy all")
         session.command("reset")
-        session.command("save v(fout)")
         select(session, channel, vdd)
         run = ChannelRun(session, channel, vdd, period_guess=1.0 / (3.3e6 * LOW_INPUT))
         run.set_code(MID_CODE)

@@ -38,6 +38,7 @@ class Session:
             raise SimulationError(f"libngspice not found: {error}") from error
         self._log = open(log_path, "w") if log_path else None
         self.errors = []
+        self.saves = []
         self._exited = False
 
         # callbacks kept on self so that they outlive the call
@@ -95,7 +96,13 @@ class Session:
         return np.ctypeslib.as_array(data, shape=(length,)).copy()
 
     def run_until(self, stop_time, first=None):
-        """Run (first call: the given tran command) or resume to stop_time."""
+        """Run (first call: the given tran command) or resume to stop_time.
+
+        'delete all' drops the save list with the old breakpoint, and an
+        analysis started without it keeps every node, so the saves are given
+        again each time."""
         self.command("delete all")
+        for vector in self.saves:
+            self.command(f"save {vector}")
         self.command(f"stop when time > {stop_time:.6e}")
         self.command(first if first else "resume")
