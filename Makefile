@@ -12,7 +12,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CTRL_JSON  := build/ctrl/ledra_ctrl.json
 CTRL_SPICE := build/spice/ledra_ctrl.spice
 
-.PHONY: all ctrl dac tables test transfer clean clean-ctrl
+.PHONY: all ctrl dac tables test transfer crossings clean clean-ctrl
 
 all: ctrl dac tables
 
@@ -72,6 +72,11 @@ test:
 transfer: ctrl
 	signoff sim signoff/ledra.toml inl --corner tt
 	$(PYTHON) scripts/transfer_plot.py build/signoff/ledra.sim.inl/spec/inl/tt doc/transfer_tt.png
+
+# Op-amp headroom at the four skewed crossings, outside CI
+crossings:
+	for corner in fs_hot fs_cold sf_hot sf_cold; do \
+	    signoff sim bench/crossings.toml opamp_block --corner $$corner; done
 
 clean: clean-ctrl
 	rm -rf build

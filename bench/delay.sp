@@ -34,7 +34,7 @@ vsel1  sel1_s  0 0
 
 .control
 set num_threads=1
-save v(xdut.xcore.xosc.c1) v(xdut.xcore.xosc.c2) v(xdut.xcore.xosc.q) v(xdut.xcore.xosc.qb) v(vref) v(vdd)
+save v(xdut.xcore.xosc.c1) v(xdut.xcore.xosc.c2) v(xdut.xcore.xosc.state) v(vref) v(vdd)
 
 let n_hi     = skip_hi + 1
 let n_lo     = skip_lo + 1
@@ -44,13 +44,16 @@ let tstop_lo = t_en + (n_lo + 0.3)*t_per_lo
 * The step is held at 1 ns because the slow comparator edge raises no truncation
 * error. At 5 ns the 0.10 V delay reads 1.3 ns short.
 
+* The latch output is its state node, set by C1 and reset by C2. The switch
+* drivers after it turn the discharge on late on purpose.
+
 * full scale, 0.45 V
 tran 1n $&tstop_hi
 let vh = v(vdd)[0]/2
 meas tran tc1_hi when v(xdut.xcore.xosc.c1)=v(vref) rise=$&n_hi
-meas tran tq_hi  when v(xdut.xcore.xosc.q)=$&vh rise=1 td=$&tc1_hi
+meas tran tq_hi  when v(xdut.xcore.xosc.state)=$&vh rise=1 td=$&tc1_hi
 meas tran tc2_hi when v(xdut.xcore.xosc.c2)=v(vref) rise=$&n_hi
-meas tran tqb_hi when v(xdut.xcore.xosc.qb)=$&vh rise=1 td=$&tc2_hi
+meas tran tqb_hi when v(xdut.xcore.xosc.state)=$&vh fall=1 td=$&tc2_hi
 let d1_hi = (tq_hi - tc1_hi)*1e9
 let d2_hi = (tqb_hi - tc2_hi)*1e9
 echo "delay_ns = $&d1_hi"
@@ -62,9 +65,9 @@ reset
 tran 1n $&tstop_lo
 let vh = v(vdd)[0]/2
 meas tran tc1_lo when v(xdut.xcore.xosc.c1)=v(vref) rise=$&n_lo
-meas tran tq_lo  when v(xdut.xcore.xosc.q)=$&vh rise=1 td=$&tc1_lo
+meas tran tq_lo  when v(xdut.xcore.xosc.state)=$&vh rise=1 td=$&tc1_lo
 meas tran tc2_lo when v(xdut.xcore.xosc.c2)=v(vref) rise=$&n_lo
-meas tran tqb_lo when v(xdut.xcore.xosc.qb)=$&vh rise=1 td=$&tc2_lo
+meas tran tqb_lo when v(xdut.xcore.xosc.state)=$&vh fall=1 td=$&tc2_lo
 let d1_lo = (tq_lo - tc1_lo)*1e9
 let d2_lo = (tqb_lo - tc2_lo)*1e9
 echo "delay_ns = $&d1_lo"

@@ -100,7 +100,7 @@ The findings R1 to R7 are serious, R8 to R11 and S1 to S2 minor.
      - None needed. The kit's models were checked: at 105 C its fs corner
        raises nfet_01v8 V_GS by 31 mV and lowers pfet_01v8_lvt V_SG by
        141 mV against tt, so fs is fast PMOS with slow NMOS, as the plan
-       takes it. All four skewed crossings were run.
+       takes it. All four skewed crossings were run all the same.
      - op-amp crossing run (section 2).
    * - S2
      - Equal levels on all three inputs hide a swapped channel decode and any
@@ -115,10 +115,12 @@ The findings R1 to R7 are serious, R8 to R11 and S1 to S2 minor.
 2. Crossing runs
 ================
 
-The op-amp and follower were run once outside CI on a block harness (bench
-bias and a PMOS diode for the mirror) at the skewed crossings of the kit. The
-table gives the smallest pair source-drain voltage at 0.10 V, the smallest
-headroom of the tail source and switch at 0.45 V, and the phase margin.
+The op-amp and follower were run once outside CI at the four skewed crossings
+of the kit by `make crossings` (bench/opamp_block.sp with bench bias and a
+PMOS diode in place of the mirror, on the corners of bench/crossings.toml).
+The table gives the pair source-drain voltage at 0.10 V input, the headroom
+of the tail source and switch at 0.45 V, and the follower drain-source voltage
+at 0.45 V.
 
 .. list-table::
    :header-rows: 1
@@ -126,23 +128,25 @@ headroom of the tail source and switch at 0.45 V, and the phase margin.
    * - Crossing
      - Pair V_SD at 0.10 V (V)
      - Tail and switch at 0.45 V (V)
-     - Phase margin (deg)
+     - Follower V_DS at 0.45 V (V)
    * - fs, 1.62 V, 105 C
      - 0.272
      - 0.644
-     - 81.3 to 81.9
+     - 0.685
    * - fs, 1.62 V, -40 C
      - 0.341
      - 0.469
-     - 83.2 to 83.7
+     - 0.488
    * - sf, 1.62 V, 105 C
      - 0.553
      - 0.431
-     - 82.0 to 83.2
+     - 0.429
    * - sf, 1.62 V, -40 C
      - 0.626
      - 0.255
-     - 83.4 to 84.0
+     - 0.229
 
-The budgets are 0.2 V for the pair and 0.17 V for the tail and switch. The
-other crossings and mode changes of the plan are stage 2 work.
+The budgets are 0.2 V for the pair, 0.17 V for the tail and switch and 0.2 V
+for the follower. The kit's skew naming was read from single-device DC sweeps
+at 1 uA and 105 C, which were not kept. The other crossings and the mode
+changes of the plan are stage 2 work.

@@ -97,6 +97,18 @@ sources around it; they were not kept in the project.
    Fix: q is taken from state, after the feedback.
    Run: block harness of ledra_osc at ff_hot.
 
+4.2 Latch left half set at ff_hot and 1.62 V
+   Symptom: one period in thirteen was 20 % long, and the supply testbench
+   read a shift of 3.4 % at ff_hot, 105 C.
+   Cause: the cmp1 pulse lasted under 1 ns, because q turned the C1 switch on
+   as soon as state passed its threshold. C1 fell below vref before the latch
+   had regenerated, state stayed near 0.9 V for 0.6 us and held qb half on,
+   which slowed the C2 ramp.
+   Fix: the q and qb drivers pull up through a weak 0.42/1 PMOS, so each
+   capacitor is discharged some 4 ns after its latch edge while the release
+   edges stay fast. The cmp1 pulse is now about 3 ns long.
+   Run: supply testbench at 1.62 V, ff_hot (a copy saving the core's nodes).
+
 5. Control logic
 ================
 
@@ -141,7 +153,16 @@ sources around it; they were not kept in the project.
    Fix: 2 ns Gear steps and the KLU solver, for about 19 s per 10 us.
    Run: signoff sim signoff/ledra.toml transfer --corner tt.
 
-6.3 Trim search read stale periods
+6.3 Staircase inputs wrong at ff_hot
+   Symptom: every channel ran at 4.5 MHz at ff_hot from the first 0.10 V step,
+   and two stopped later.
+   Cause: the inputs were B-sources with parameter braces in their
+   expressions, which put 1.1 V and 1.0 V on the inputs at that corner.
+   Fix: plain PWL sources whose levels follow the select parameters.
+   Run: signoff run signoff/ledra.toml (inl at ff_hot), then a copy of the
+   inl testbench saving the inputs.
+
+6.4 Trim search read stale periods
    Symptom: every channel trimmed to code 3 and the trimmed spread at 0.3 V
    came out 11 % below the untrimmed one.
    Cause: after a change of code or input the search counted edges from the

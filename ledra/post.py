@@ -56,16 +56,20 @@ def transfer(folder, vdd):
     # the exchanged-level run of channel C shows as code 3 here
     code = np.where((code == 2) & (wave["v(vin_a_s)"] > 0.3), 3, code)
     start = enable_time(wave, vdd)
-    found = {}
-    for begin, end, value in segments(wave.scale, code):
-        if end <= start:
-            continue
-        found[value] = mean_frequency(edges, max(begin, start), end, TRANSFER_SKIP,
-                                      TRANSFER_MEASURE, f"select case {value}")
-    if sorted(found) != [0, 1, 2, 3]:
-        raise MeasureError(f"cases measured: {sorted(found)}, four needed")
+    windows = {value: (max(begin, start), end) for begin, end, value in segments(wave.scale, code)
+               if end > start}
+    if sorted(windows) != [0, 1, 2, 3]:
+        raise MeasureError(f"cases measured: {sorted(windows)}, four needed")
+    found = {case: mean_frequency(edges, *windows[case], TRANSFER_SKIP, TRANSFER_MEASURE,
+                                  f"select case {case}") for case in windows}
     figures = [("f_fs_mhz", found[case] / 1e6) for case in range(4)]
-    figures.append(("idle_shift_pct", abs(found[3] - found[2]) / found[2] * 100.0))
+
+    # the exchange is judged over every whole period that both windows hold
+    count = min(len(edges[(edges > low) & (edges <= high)]) for low, high in (windows[2], windows[3]))
+    count -= TRANSFER_SKIP + 1
+    before, after = (mean_frequency(edges, *windows[case], TRANSFER_SKIP, count, f"select case {case}")
+                     for case in (2, 3))
+    figures.append(("idle_shift_pct", abs(after - before) / before * 100.0))
     return figures
 
 

@@ -93,14 +93,17 @@ xstp state state_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * switch drivers
 * q is taken from state, after the feedback has closed, and never from state_b.
 * Otherwise C1 discharges and cmp1 falls before state has flipped, and a short
-* set pulse is lost (seen at ff_hot). q and qb are the only gates of xsw1 and
-* xsw2, so exactly one capacitor is held.
+* set pulse is lost (seen at ff_hot). The drivers also pull up weakly, so a
+* capacitor is discharged some 4 ns after its latch edge and the comparator
+* pulse outlasts the latch's regeneration, while the release of the other
+* capacitor, which starts the next ramp, stays fast. q and qb are the only
+* gates of xsw1 and xsw2, so exactly one capacitor is held.
 xqpn  q_pre state   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xqpp  q_pre state   vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xqn   q     q_pre   vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ 50 fF switch gate in about 0.3 ns
-xqp   q     q_pre   vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xqp   q     q_pre   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.122 as=0.122 pd=1.68 ps=1.68 $ weak, discharge starts about 4 ns late
 xqbn  qb    state   vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ same drive as q
-xqbp  qb    state   vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xqbp  qb    state   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.122 as=0.122 pd=1.68 ps=1.68 $ weak, as xqp
 
 * output buffer
 xfpn  f_pre q_pre   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
