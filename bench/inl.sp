@@ -62,6 +62,10 @@ vsel1  sel1_s 0 {vdd*sel_c}
 * ngspice evaluated the braces of a B-source input wrongly at ff_hot, so the
 * inputs are plain sources whose levels follow the select parameters.
 
+* 2 ns steps keep the period within 0.3 % of a 1 ns run at half the cost. Gear
+* integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
+.option klu method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
