@@ -71,7 +71,7 @@ test:
 # Transfer of all three channels at tt, from the inl testbench's staircase
 transfer: ctrl
 	signoff sim signoff/ledra.toml inl --corner tt
-	$(PYTHON) scripts/transfer_plot.py build/signoff/ledra.sim.inl/spec/inl/tt doc/transfer_tt.png
+	PYTHONPATH=. $(PYTHON) scripts/transfer_plot.py build/signoff/ledra.sim.inl/spec/inl/tt doc/transfer_tt.png
 
 # Op-amp headroom at the four skewed crossings, outside CI
 crossings:

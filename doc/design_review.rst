@@ -34,7 +34,8 @@ The findings R1 to R7 are serious, R8 to R11 and S1 to S2 minor.
      - ss_hot, 0.10 V, trimmed code: a comparator sized at the tt ramp takes
        about 19 ns and the loop 21 to 23 ns.
      - serious
-     - Comparators designed for 14 ns at that case, latch and driver 2 ns.
+     - Comparators designed for 14 ns at that case, latch and driver 2 ns;
+       11.0 ns measured at ss_hot in CI.
      - loop_delay row at every corner (bench delay), ss_hot included.
    * - R3
      - tt, 0.45 V, clk running: the counter's current was in no deck.
@@ -91,7 +92,8 @@ The findings R1 to R7 are serious, R8 to R11 and S1 to S2 minor.
      - INL bow at ff_hot: 18 to 20 ns of delay bows the transfer 1.0 to
        1.1 %.
      - minor
-     - Loop delay designed for 16 ns (11 ns measured worst).
+     - Loop delay designed for 16 ns; 7.5 ns measured at ff_hot in CI, where
+       the INL is 0.17 %.
      - inl and loop_delay rows at ff_hot.
    * - S1
      - Skewed crossings said to be named backwards, so the hard headroom case

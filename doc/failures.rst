@@ -146,12 +146,14 @@ sources around it; they were not kept in the project.
    Run: signoff sim of supply at tt (105 C) and of transfer at tt, each with
    1, 2, 3, 5 and 10 ns steps.
 
-6.2 Whole-channel run time
+6.2 Whole-channel run time, still open
    Symptom: 46 s of CPU for 10 us of the whole channel at tt with 1 ns steps,
    against 20 s.
-   Cause: about 560 MOSFETs (332 of them in ledra_ctrl) at every 1 ns step.
-   Fix: 2 ns Gear steps and the KLU solver, for about 19 s per 10 us.
-   Run: signoff sim signoff/ledra.toml transfer --corner tt.
+   Cause: about 560 MOSFETs (332 of them in ledra_ctrl) at every step.
+   Attempts: 2 ns trapezoidal steps with KLU took 19 s but skipped ramps
+   (6.1); 2 ns Gear steps with KLU, the setting kept, take about 35 s (58 s
+   for the 16 us current testbench, run alone).
+   Run: signoff sim of transfer and of current at tt.
 
 6.3 Staircase inputs wrong at ff_hot
    Symptom: every channel ran at 4.5 MHz at ff_hot from the first 0.10 V step,

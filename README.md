@@ -31,16 +31,36 @@ input. The channels share everything except their input pair.
 
 ## 1. Results
 
-The table below gives each figure of the specification with the run that
-made it. Every figure comes from the schematic (spice/*.spice with
-build/spice/ledra_ctrl.spice), simulated by `signoff run signoff/ledra.toml`
-in CI at the corners tt, ss_cold, ss_hot and ff_hot of the limits file.
-Nothing has been extracted from a layout yet.
+The figures below are the worst over channels, inputs and corners (tt,
+ss_cold, ss_hot, ff_hot) from one run of `.ci/run` on a clean clone of
+commit 5781c06, except where a row is judged at tt only.
 
-RESULTS_TABLE
+| Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Full scale at 0.45 V, code 32 (transfer), MHz | 1.47 to 1.53 at tt, 1.0 to 2.2 | 1.503 to 1.504 | 1.257 | 1.167 | 1.833 | met |
+| Endpoint INL, 0.10 to 0.45 V (inl), % FS | 1.5 (stretch 0.5) | 0.10 | 0.11 | 0.14 | 0.17 | met on the schematic, extraction open |
+| Match at 0.3 V after trim, 8 mismatch samples (match), % FS | 0.4 | 0.29 | | | | met |
+| Match at 0.3 V at code 32, reported (match), % FS | 0.4, stretch | 1.88 | | | | not met (stretch) |
+| Supply shift at 0.3 V, 1.62 to 1.98 V, -40/27/105 C (supply), % FS | 0.5 | 0.085 | 0.056 | 0.056 | 0.047 | met |
+| V-I loop phase margin (stability), deg | at least 55 | 83.3 | 85.2 | 83.8 | 80.7 | met |
+| Start-up, four cases (startup), periods | 5 | 0.71 | 0.68 | 0.68 | 0.71 | met |
+| Supply current at 0.45 V (current), uA | 220 at tt | 100.7 | | | | met |
+| Loop delay, crossing to latch (delay), ns | 20 | 9.0 | 11.9 | 11.0 | 7.5 | met |
+| Full-scale change with unselected inputs exchanged (transfer), % | 0.2, project row | 0.008 | 0.020 | 0.083 | 0.037 | met |
+
+The netlist of every figure is the schematic: spice/*.spice with
+build/spice/ledra_ctrl.spice, and no extracted layout. The model, jitter,
+counter, logic and flow rows are not built yet.
+
+The transfer of the three channels at tt is drawn in doc/transfer_tt.png,
+made by `make transfer` from the inl testbench (schematic). The channels lie
+within 0.1 % of full scale of each other at code 32 there, since the nominal
+run has no mismatch.
 
 The rows that are not met, and the parts not built yet, are listed in
-signoff/pending with their reasons.
+signoff/pending with their reasons. A 10 us transient of the whole channel
+costs about 35 s of one core at tt (the current testbench, run alone), more
+than the 20 s planned for it.
 
 ## 2. Use
 
