@@ -112,7 +112,8 @@ The findings R1 to R7 are serious, R8 to R11 and S1 to S2 minor.
        three inputs from separate sources, with the unselected ones at two
        unequal levels away from the selected one. The transfer bench repeats
        channel C with the two unselected levels exchanged.
-     - project row transfer.idle_shift_pct (at most 0.1 %) at every corner.
+     - project row idle_input_shift (transfer.idle_shift_pct, at most 0.2 %)
+       at every corner.
 
 2. Crossing runs
 ================

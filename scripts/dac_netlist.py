@@ -24,7 +24,7 @@ def netlist():
         "* Units are 37.5 nA (one LSB) and 10 um2 each. Each bit is steered to iin",
         "* or dumped to vdd, so its units stay saturated and switch without a",
         "* recovery tail. The pedestal units are the same NMOS, so the pedestal",
-        "* equals code 32 at every corner.",
+        "* tracks code 32 over the corners (46 nA apart at ff_hot, about one LSB).",
         "",
         f".subckt ledra_dac {codes} {inverse} iin vbdac vdd vss",
     ]
