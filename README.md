@@ -33,7 +33,7 @@ input. The channels share everything except their input pair.
 
 The figures below are the worst over channels, inputs and corners (tt,
 ss_cold, ss_hot, ff_hot) from one run of `.ci/run` on a clean clone of
-commit 5781c06, except where a row is judged at tt only.
+commit 9425d3c, except where a row is judged at tt only.
 
 | Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
