@@ -30,7 +30,7 @@ xdac dac0 dac1 dac2 dac3 dac4 dac5 dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5
 + iin vbdac vdd vss ledra_dac
 
 * oscillator core
-xosc ich1 ich2 vref active active_b vbcmp vbn fout vdd vss ledra_osc
+xosc ich1 ich2 vref active active_b vbcmp fout vdd vss ledra_osc
 
 * estimated wire loads
 cw_vg     vg     vss 20f

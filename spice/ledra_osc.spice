@@ -36,8 +36,7 @@ xclampp gain  active   vdd vdd sky130_fd_pr__pfet_01v8   w=0.42 l=0.15 ad=0.122 
 * ------------------------------------------------------------------------------
 * Oscillator core
 * ------------------------------------------------------------------------------
-.subckt ledra_osc ich1 ich2 vref active active_b vbcmp vbn fout vdd vss
-* vbn is not used. Every bias in the core is a copy of vbcmp.
+.subckt ledra_osc ich1 ich2 vref active active_b vbcmp fout vdd vss
 
 * top-plate straps
 * The mirror outputs reach the capacitor top plates through short metal-3
