@@ -12,7 +12,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CTRL_JSON  := build/ctrl/ledra_ctrl.json
 CTRL_SPICE := build/spice/ledra_ctrl.spice
 
-.PHONY: all ctrl dac tables test transfer crossings clean clean-ctrl
+.PHONY: all ctrl dac tables test transfer crossings match-long trim-settle clean clean-ctrl
 
 all: ctrl dac tables
 
@@ -73,10 +73,27 @@ transfer: ctrl
 	signoff sim signoff/ledra.toml inl --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/transfer_plot.py build/signoff/ledra.sim.inl/spec/inl/tt doc/transfer_tt.png
 
-# Op-amp headroom at the four skewed crossings, outside CI
-crossings:
-	for corner in fs_hot fs_cold sf_hot sf_cold; do \
-	    signoff sim bench/crossings.toml opamp_block --corner $$corner; done
+# Block testbenches at the crossings and mode changes of the whole channel,
+# outside CI. Two runs at a time, each into its own folder. A run that fails
+# leaves no figure, which fails the table script.
+crossings: ctrl
+	@mkdir -p build/crossings/logs
+	$(PYTHON) scripts/crossings_table.py --list | xargs -P 2 -L 1 sh -c \
+	    'signoff sim bench/crossings.toml $$0 --corner $$1 --out build/crossings/$$0/$$1 \
+	    > build/crossings/logs/$$0.$$1.log 2>&1; head -n 1 build/crossings/logs/$$0.$$1.log' || true
+	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.rst
 
 clean: clean-ctrl
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Long runs outside CI
+# ------------------------------------------------------------------------------
+
+# Trimmed and untrimmed spread over 32 fixed seeds at tt, in a folder of its own
+match-long: ctrl
+	signoff sim signoff/ledra.toml match --corner tt --samples 32 -j 3 --out build/match-long
+
+# Periods after each trim code and input change, channel A at tt
+trim-settle: ctrl
+	signoff sim bench/trim_settle.toml trim_settle --corner tt --out build/trim-settle

@@ -17,6 +17,12 @@ vvin_c vin_c_s 0 0.35
 vsel0  sel0_s  0 0
 vsel1  sel1_s  0 0
 
+* The run ends 15.7 periods after en, from the period measured by the probe,
+* which must hold three rising edges at the slowest corner.
+.csparam t_en         = 0.2u
+.csparam t_probe      = 3.5u
+.csparam run_periods  = 15.7
+
 * 2 ns steps keep the period within 0.3 % of a 1 ns run at half the cost. Gear
 * integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
 .option klu method=gear
@@ -24,8 +30,16 @@ vsel1  sel1_s  0 0
 .control
 set num_threads=1
 save v(fout) v(vdd) i(vsupply)
-tran 2n 16u
+stop when time > $&t_probe
+tran 2n 1
 let half = v(vdd)[0]/2
+meas tran t_second when v(fout)=$&half rise=2
+meas tran t_third  when v(fout)=$&half rise=3
+let t_end = t_en + run_periods*(t_third - t_second)
+delete all
+save v(fout) v(vdd) i(vsupply)
+stop when time > $&t_end
+resume
 meas tran t_first when v(fout)=$&half rise=5
 meas tran t_last  when v(fout)=$&half rise=15
 meas tran i_mean avg i(vsupply) from=$&t_first to=$&t_last

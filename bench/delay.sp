@@ -9,15 +9,15 @@ Ledra loop delay
 * ------------------------------------------------------------------------------
 * Window, in oscillator periods
 * ------------------------------------------------------------------------------
-* The periods below are the slowest corner's (ss_hot, R1 and C high), so every
-* corner reaches the measured crossing before the stop time. Two periods are
-* skipped at full scale and one at 0.10 V, where each period costs 4 us.
+* Two periods are skipped at full scale and one at 0.10 V. The period comes
+* from the first two C1 ramps, which the probes hold at the slowest corner
+* (ss_hot, about 0.86 us a period at 0.45 V and 3.9 us at 0.10 V).
 .param   t_en     = 200n
 .csparam t_en     = 200n
 .csparam skip_hi  = 2
 .csparam skip_lo  = 1
-.csparam t_per_hi = 1.1u
-.csparam t_per_lo = 4.8u
+.csparam probe_hi = 2u
+.csparam probe_lo = 7u
 .param   vin_sel  = 0.45
 .param   code_a   = 32
 .param   code_b   = 32
@@ -36,10 +36,8 @@ vsel1  sel1_s  0 0
 set num_threads=1
 save v(xdut.xcore.xosc.c1) v(xdut.xcore.xosc.c2) v(xdut.xcore.xosc.state) v(vref) v(vdd)
 
-let n_hi     = skip_hi + 1
-let n_lo     = skip_lo + 1
-let tstop_hi = t_en + (n_hi + 0.3)*t_per_hi
-let tstop_lo = t_en + (n_lo + 0.3)*t_per_lo
+let n_hi = skip_hi + 1
+let n_lo = skip_lo + 1
 
 * The step is held at 1 ns because the slow comparator edge raises no truncation
 * error. At 5 ns the 0.10 V delay reads 1.3 ns short.
@@ -48,8 +46,18 @@ let tstop_lo = t_en + (n_lo + 0.3)*t_per_lo
 * drivers after it turn the discharge on late on purpose.
 
 * full scale, 0.45 V
-tran 1n $&tstop_hi
+stop when time > $&probe_hi
+tran 1n 1
 let vh = v(vdd)[0]/2
+meas tran tp1_hi when v(xdut.xcore.xosc.c1)=v(vref) rise=1
+meas tran tp2_hi when v(xdut.xcore.xosc.c1)=v(vref) rise=2
+let tstop_hi = t_en + (n_hi + 0.5)*(tp2_hi - tp1_hi)
+if tstop_hi > probe_hi
+  delete all
+  save v(xdut.xcore.xosc.c1) v(xdut.xcore.xosc.c2) v(xdut.xcore.xosc.state) v(vref) v(vdd)
+  stop when time > $&tstop_hi
+  resume
+end
 meas tran tc1_hi when v(xdut.xcore.xosc.c1)=v(vref) rise=$&n_hi
 meas tran tq_hi  when v(xdut.xcore.xosc.state)=$&vh rise=1 td=$&tc1_hi
 meas tran tc2_hi when v(xdut.xcore.xosc.c2)=v(vref) rise=$&n_hi
@@ -62,8 +70,20 @@ echo "delay_ns = $&d2_hi"
 * bottom of range, 0.10 V
 alterparam vin_sel = 0.10
 reset
-tran 1n $&tstop_lo
+delete all
+save v(xdut.xcore.xosc.c1) v(xdut.xcore.xosc.c2) v(xdut.xcore.xosc.state) v(vref) v(vdd)
+stop when time > $&probe_lo
+tran 1n 1
 let vh = v(vdd)[0]/2
+meas tran tp1_lo when v(xdut.xcore.xosc.c1)=v(vref) rise=1
+meas tran tp2_lo when v(xdut.xcore.xosc.c1)=v(vref) rise=2
+let tstop_lo = t_en + (n_lo + 0.5)*(tp2_lo - tp1_lo)
+if tstop_lo > probe_lo
+  delete all
+  save v(xdut.xcore.xosc.c1) v(xdut.xcore.xosc.c2) v(xdut.xcore.xosc.state) v(vref) v(vdd)
+  stop when time > $&tstop_lo
+  resume
+end
 meas tran tc1_lo when v(xdut.xcore.xosc.c1)=v(vref) rise=$&n_lo
 meas tran tq_lo  when v(xdut.xcore.xosc.state)=$&vh rise=1 td=$&tc1_lo
 meas tran tc2_lo when v(xdut.xcore.xosc.c2)=v(vref) rise=$&n_lo

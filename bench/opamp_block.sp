@@ -1,45 +1,115 @@
-* Ledra op-amp block: headroom at the skewed crossings
+Ledra op-amp headroom
 * ==============================================================================
-* opamp_block.sp  Op-amp and follower headroom on a block harness
+* opamp_block.sp  Op-amp headroom at the crossings, channel blocks around it
 * ==============================================================================
 
-* Bench bias and a PMOS diode stand in for ledra_bias and the mirror input.
+.include spice/ledra_dac.spice
+
+.param dac_code = 32
+.func bit(code, k) {vdd*(floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1)))}
+.func bar(code, k) {vdd - bit(code, k)}
+
+* ------------------------------------------------------------------------------
+* Supply, bias and pins
+* ------------------------------------------------------------------------------
 * Channel A is selected, the other inputs sit at 0.20 V and 0.35 V.
+vsupply  vdd       0         {vdd}
+vbench   vbench    0         {vdd}
+ibias    vbench    ibias     10u
+vact     act_s     0         {vdd}
+ract     act_s     active    1k
+vactb    actb_s    0         0
+ractb    actb_s    active_b  1k
+vvin_a   vin_a_s   0         0.10
+rvin_a   vin_a_s   vin_a     1k
+vvin_b   vin_b_s   0         0.20
+rvin_b   vin_b_s   vin_b     1k
+vvin_c   vin_c_s   0         0.35
+rvin_c   vin_c_s   vin_c     1k
+vpon0    pon0_s    0         0
+rpon0    pon0_s    pair_on_b0 1k
+vpon1    pon1_s    0         {vdd}
+rpon1    pon1_s    pair_on_b1 1k
+vpon2    pon2_s    0         {vdd}
+rpon2    pon2_s    pair_on_b2 1k
 
-vsupply vdd 0 dc {vdd}
-ibp     vbp 0 2u
-xbp     vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd     iin iin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vd0  d0  0 {bit(dac_code, 0)}
+vd1  d1  0 {bit(dac_code, 1)}
+vd2  d2  0 {bit(dac_code, 2)}
+vd3  d3  0 {bit(dac_code, 3)}
+vd4  d4  0 {bit(dac_code, 4)}
+vd5  d5  0 {bit(dac_code, 5)}
+vdb0 db0 0 {bar(dac_code, 0)}
+vdb1 db1 0 {bar(dac_code, 1)}
+vdb2 db2 0 {bar(dac_code, 2)}
+vdb3 db3 0 {bar(dac_code, 3)}
+vdb4 db4 0 {bar(dac_code, 4)}
+vdb5 db5 0 {bar(dac_code, 5)}
+rd0  d0  dac0 1k
+rd1  d1  dac1 1k
+rd2  d2  dac2 1k
+rd3  d3  dac3 1k
+rd4  d4  dac4 1k
+rd5  d5  dac5 1k
+rdb0 db0 dac_b0 1k
+rdb1 db1 dac_b1 1k
+rdb2 db2 dac_b2 1k
+rdb3 db3 dac_b3 1k
+rdb4 db4 dac_b4 1k
+rdb5 db5 dac_b5 1k
 
-vina    vin_a 0 0.45
-vinb    vin_b 0 0.20
-vinc    vin_c 0 0.35
-von0    pon0  0 0
-von1    pon1  0 {vdd}
-von2    pon2  0 {vdd}
-vactb   actb  0 0
+* ------------------------------------------------------------------------------
+* Blocks as in the channel
+* ------------------------------------------------------------------------------
+xbias   ibias active active_b vbp vbn vbc vbcmp vbdac vdd 0 ledra_bias
+xopamp  vin_a vin_b vin_c vfb vg pair_on_b0 pair_on_b1 pair_on_b2 active_b vbp vdd 0 ledra_opamp
+xvi     vg vfb iin 0 ledra_vi
+xmirror iin ich1 ich2 vbc vdd ledra_mirror
+xdac    dac0 dac1 dac2 dac3 dac4 dac5 dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5
++ iin vbdac vdd 0 ledra_dac
 
-xop vin_a vin_b vin_c vfb vg pon0 pon1 pon2 actb vbp vdd 0 ledra_opamp
-xvi vg vfb iin 0 ledra_vi
-cvg  vg  0 20f
-cvfb vfb 0 30f
-ciin iin 0 40f
+cw_vg    vg    0 20f
+cw_vfb   vfb   0 30f
+cw_iin   iin   0 40f
+cw_vbp   vbp   0 60f
+cw_vbc   vbc   0 30f
+
+* capacitors at mid-ramp and held
+vich1    ich1      0         0.25
+vich2    ich2      0         0.01
 
 .control
 set num_threads=1
 
-* pair drain at 0.10 V
-alter vina dc=0.10
+* pair drains at 0.10 V
 op
-let vsd_pair = v(xop.source_a) - v(xop.diode)
+let vsd_in = v(xopamp.source_a) - v(xopamp.stage1)
+let vsd_fb = v(xopamp.source_a) - v(xopamp.diode)
+let vsd_pair = vsd_in
+if vsd_fb < vsd_in
+  let vsd_pair = vsd_fb
+end
+let m_in = vsd_in - abs(@m.xopamp.xin_a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_fb = vsd_fb - abs(@m.xopamp.xfb_a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_pair = m_in
+if m_fb < m_in
+  let m_pair = m_fb
+end
 echo "pair_vsd_v = $&vsd_pair"
+echo "pair_margin_v = $&m_pair"
 
-* tail and switch at 0.45 V
-alter vina dc=0.45
+* tail, steering switch and output stage at 0.45 V
+alter vvin_a dc=0.45
 op
-let vsd_tail = v(vdd) - v(xop.source_a)
+let vsd_tail = v(vdd) - v(xopamp.tail)
+let m_tail = vsd_tail - abs(@m.xopamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vsd_steer = v(xopamp.tail) - v(xopamp.source_a)
+let m_source = v(vdd) - v(vg) - abs(@m.xopamp.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let vds_follow = v(iin) - v(vfb)
 echo "tail_vsd_v = $&vsd_tail"
+echo "tail_margin_v = $&m_tail"
+echo "steer_vsd_v = $&vsd_steer"
+echo "source_margin_v = $&m_source"
 echo "follower_vds_v = $&vds_follow"
 .endc
 .end

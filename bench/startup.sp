@@ -25,6 +25,19 @@ vsel1  sel1_s  0 0
 * held capacitors sit at zero in reset, so a zero preset changes nothing
 .ic v(xdut.xcore.xosc.c1)={preset} v(xdut.xcore.xosc.c2)={preset}
 
+* ------------------------------------------------------------------------------
+* Windows, in periods of the corner's own frequency
+* ------------------------------------------------------------------------------
+* Each case runs to its periods after its origin (en, vref rising, or time
+* zero for the preset case). The probes must hold three rising edges at the
+* slowest corner (ss_hot, about 3.9 us a period at 0.10 V, 0.86 us at 0.45 V).
+.csparam t_en         = 0.5u
+.csparam probe_low    = 14u
+.csparam probe_full   = 3.5u
+.csparam probe_vref   = 6u
+.csparam low_periods  = 11.5
+.csparam full_periods = 15.5
+
 * 2 ns steps keep the period within 0.3 % of a 1 ns run at half the cost. Gear
 * integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
 .option klu method=gear
@@ -33,27 +46,56 @@ vsel1  sel1_s  0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(fout) v(en) v(vref)
-tran 2n 45u
-wrdata startup_low.dat v(fout) v(en) v(vref)
 
-alterparam vsel = 0.45
-reset
-tran 2n 14u
-wrdata startup_full.dat v(fout) v(en) v(vref)
+foreach case low full vref preset
+  strcmp is_low $case low
+  strcmp is_full $case full
+  strcmp is_vref $case vref
+  strcmp is_preset $case preset
+  if $is_low = 0
+    let t_probe = probe_low
+    let t_origin = t_en
+    let periods = low_periods
+  end
+  if $is_full = 0
+    alterparam vsel = 0.45
+    reset
+    let t_probe = probe_full
+    let periods = full_periods
+  end
+  if $is_vref = 0
+    alterparam vref0 = 0
+    alterparam t_vref = 2.5u
+    reset
+    let t_probe = probe_vref
+    let t_origin = 2.5u
+  end
+  if $is_preset = 0
+    alterparam vref0 = 0.5
+    alterparam t_vref = 1u
+    alterparam en0 = 1
+    alterparam preset = 1
+    reset
+    let t_probe = probe_full
+    let t_origin = 0
+  end
 
-alterparam vref0 = 0
-alterparam t_vref = 2.5u
-reset
-tran 2n 16u
-wrdata startup_vref.dat v(fout) v(en) v(vref)
-
-alterparam vref0 = 0.5
-alterparam t_vref = 1u
-alterparam en0 = 1
-alterparam preset = 1
-reset
-tran 2n 14u
-wrdata startup_preset.dat v(fout) v(en) v(vref)
+  * run to the probe, then to the case's periods of the measured period
+  delete all
+  save v(fout) v(en) v(vref) v(vdd)
+  stop when time > $&t_probe
+  tran 2n 1
+  let vh = v(vdd)[0]/2
+  meas tran t_second when v(fout)=$&vh rise=2
+  meas tran t_third  when v(fout)=$&vh rise=3
+  let t_end = t_origin + periods*(t_third - t_second)
+  if t_end > t_probe
+    delete all
+    save v(fout) v(en) v(vref) v(vdd)
+    stop when time > $&t_end
+    resume
+  end
+  wrdata startup_{$case}.dat v(fout) v(en) v(vref)
+end
 .endc
 .end

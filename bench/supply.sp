@@ -19,6 +19,17 @@ vvin_c vin_c_s 0 0.40
 vsel0  sel0_s  0 0
 vsel1  sel1_s  0 0
 
+* ------------------------------------------------------------------------------
+* Windows, in periods of the corner's own frequency
+* ------------------------------------------------------------------------------
+* Each run lasts run_periods periods from en. The probes must hold three
+* rising edges at the slowest corner (ss_hot, about 0.86 us a period at full
+* scale and 1.3 us at 0.30 V).
+.csparam t_en        = 0.2u
+.csparam probe_full  = 3.5u
+.csparam probe_mid   = 5u
+.csparam run_periods = 9.5
+
 * 2 ns steps keep the period within 0.3 % of a 1 ns run at half the cost. Gear
 * integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
 .option klu method=gear
@@ -27,17 +38,39 @@ vsel1  sel1_s  0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(fout) v(en)
-tran 2n 9u
-wrdata supply_full.dat v(fout) v(en)
-alterparam vsel = 0.30
-alterparam vdd = 1.62
-reset
-tran 2n 12u
-wrdata supply_low.dat v(fout) v(en)
-alterparam vdd = 1.98
-reset
-tran 2n 12u
-wrdata supply_high.dat v(fout) v(en)
+
+foreach case full low high
+  strcmp is_low $case low
+  strcmp is_high $case high
+  let t_probe = probe_full
+  if $is_low = 0
+    alterparam vsel = 0.30
+    alterparam vdd = 1.62
+    reset
+    let t_probe = probe_mid
+  end
+  if $is_high = 0
+    alterparam vdd = 1.98
+    reset
+    let t_probe = probe_mid
+  end
+
+  * run to the probe, then to run_periods of the measured period
+  delete all
+  save v(fout) v(en) v(vdd)
+  stop when time > $&t_probe
+  tran 2n 1
+  let vh = v(vdd)[0]/2
+  meas tran t_second when v(fout)=$&vh rise=2
+  meas tran t_third  when v(fout)=$&vh rise=3
+  let t_end = t_en + run_periods*(t_third - t_second)
+  if t_end > t_probe
+    delete all
+    save v(fout) v(en) v(vdd)
+    stop when time > $&t_end
+    resume
+  end
+  wrdata supply_{$case}.dat v(fout) v(en)
+end
 .endc
 .end

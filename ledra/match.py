@@ -16,7 +16,13 @@ MID_CODE = 32
 LOW_INPUT = 0.10
 FULL_INPUT = 0.45
 MATCH_INPUT = 0.30
-TRIAL_SETTLE, TRIAL_MEASURE = 2, 1
+# A trial measures the first whole period after a code change. The trim
+# settling run (make trim-settle) found that period within 0.06 % of the fifth
+# one, no further off than period-to-period scatter, for code steps of 1 to 63.
+# The first measure after an input change still lets two periods settle,
+# because one long-run sample read its first trial 4 LSB high without them.
+TRIAL_SETTLE, TRIAL_MEASURE = 0, 1
+INPUT_SETTLE = 2
 FINAL_SETTLE, FINAL_MEASURE = 2, 4
 RUN_LIMIT = 40
 
@@ -140,16 +146,17 @@ def main():
             run.period = 1.0 / (3.3e6 * FULL_INPUT)
             full_scale = run.frequency(FINAL_SETTLE, FINAL_MEASURE)
             run.set_input(LOW_INPUT)
-            low = run.frequency(TRIAL_SETTLE, TRIAL_MEASURE)
+            low = run.frequency(INPUT_SETTLE, TRIAL_MEASURE)
             target = (full_scale - low) / (FULL_INPUT - LOW_INPUT) * LOW_INPUT
         run.set_input(MATCH_INPUT)
         untrimmed[channel] = run.frequency(FINAL_SETTLE, FINAL_MEASURE)
 
         run.set_input(LOW_INPUT)
+        settle = [INPUT_SETTLE]
 
         def trial(code):
             run.set_code(code)
-            value = run.frequency(TRIAL_SETTLE, TRIAL_MEASURE)
+            value = run.frequency(settle.pop() if settle else TRIAL_SETTLE, TRIAL_MEASURE)
             print(f"# channel {channel}: code {code:2d}, f(0.10 V) {value / 1e6:.5f} MHz")
             return value
 
