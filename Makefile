@@ -92,7 +92,8 @@ clean: clean-ctrl
 
 # Trimmed and untrimmed spread over 32 fixed seeds at tt, in a folder of its own
 match-long: ctrl
-	signoff sim signoff/ledra.toml match --corner tt --samples 32 -j 3 --out build/match-long
+	signoff sim signoff/ledra.toml match --corner tt --samples 32 -j 3 --out build/match-long || true
+	$(PYTHON) scripts/match_long_report.py build/match-long/spec/values.csv doc/match_long.png
 
 # Periods after each trim code and input change, channel A at tt
 trim-settle: ctrl

@@ -174,3 +174,26 @@ sources around it; they were not kept in the project.
    Fix: edges are counted from the time simulated when the change was made,
    and each channel's transient starts after a reset.
    Run: signoff sim signoff/ledra.toml match --corner tt.
+
+6.5 First trim trial read before the input had settled
+   Symptom: sample 19 of the 32-sample long run trimmed channel C to code 32
+   and reached a spread of 0.736 % at 0.3 V. Its code-32 trial at 0.10 V read
+   0.3314 MHz, about 4 LSB above the line through its codes 28, 30 and 31.
+   Cause: every trial had been cut to the first whole period after the change
+   (no settling periods), because the trim settling run at tt showed code
+   steps settled within the ramp they land in. The first trial of each
+   channel follows the input change from 0.30 V to 0.10 V as well, which did
+   not settle so fast in that sample.
+   Fix: the first measure after an input change lets two periods settle
+   again. Trials after code changes keep none. The long run has not been
+   repeated with the fix.
+   Run: make match-long (build/match-long, sample 19).
+
+6.6 Control-language string compare in a testbench
+   Symptom: the first inl testbench with windows in periods stopped with
+   "vector a is not available".
+   Cause: ngspice's if statement reads its operands as vectors, so a
+   comparison of a loop variable with a channel letter looked up a vector of
+   that name.
+   Fix: strcmp sets a variable, and the if statement tests it.
+   Run: signoff sim signoff/ledra.toml inl --corner tt.
