@@ -11,7 +11,7 @@ signoff/pending.
 1. Findings
 ===========
 
-The findings R1 to R7 are serious, R8 to R11 and S1 to S2 minor.
+The findings R1 to R7, S3-1, S3-2 and S3-3 are serious, the others minor.
 
 .. list-table::
    :header-rows: 1
@@ -79,10 +79,11 @@ The findings R1 to R7 are serious, R8 to R11 and S1 to S2 minor.
    * - R9
      - A B to C change passes through sel = 3 and powered the channel down.
      - minor
-     - sel = 3 acts after a filter of at least 20 ns at every corner (27 ns
-       at ff_hot).
-     - control logic deck (5 ns glitches and a 19 ns code 3 at four corners);
-       mode-change runs in stage 2.
+     - Code 3 selects channel C with trim_c, and en alone powers the channel
+       down (the first fix, a 20 ns filter on code 3, was removed under
+       S3-1).
+     - mode-change runs of make crossings (B to C with the bits 5 ns apart,
+       code 3 held for 1 us).
    * - R10
      - Tester trim: a gate that spans a code write mixes two periods.
      - minor
@@ -114,6 +115,43 @@ The findings R1 to R7 are serious, R8 to R11 and S1 to S2 minor.
        channel C with the two unselected levels exchanged.
      - project row idle_input_shift (transfer.idle_shift_pct, at most 0.2 %)
        at every corner.
+   * - S3-1
+     - CPU budget: the benches took about 165 core-minutes and the later work
+       adds about 80, against 200 on a 2-core machine.
+     - serious
+     - The code-3 power-down and its filter ring went (ledra_ctrl from 332 to
+       144 transistors). Every testbench window is now a count of periods of
+       the corner's own frequency, from a period measured early in the same
+       run. Trim trials after a code change measure the first whole period.
+     - per-testbench CPU time of the CI run, given with each landing.
+   * - S3-2
+     - Halving the step moves the trim decision, so a step test of the match
+       bench would judge quantization.
+     - serious
+     - The step is to be judged at fixed codes. The step table has not been
+       run yet and stands in signoff/pending.
+     - step_table in signoff/pending.
+   * - S3-3
+     - A mended crossing kept as a CI row adds a whole corner to every row.
+     - serious
+     - Crossing cases stay in make crossings and doc/crossings.rst.
+     - make crossings.
+   * - S3-4
+     - The long run and a one-sample match run share one output folder.
+     - minor
+     - make match-long writes into build/match-long.
+     - make match-long.
+   * - S3-5
+     - A model C from the core alone misses the 40 fF loads on ich1 and ich2.
+     - minor
+     - The loads stay in spice/ledra.spice, and bench/core.sp carries them.
+     - core testbench of signoff/ledra_osc.toml.
+   * - S3-6
+     - LVS and a C-only extraction cannot see a quad drawn C1 C1 over C2 C2.
+     - minor
+     - A pytest on the built GDS is to check the centroid and the mirror
+       symmetry of the comparators. The layout is not committed yet.
+     - fault_layout and inl_extracted_core in signoff/pending.
 
 2. Crossing runs
 ================
