@@ -197,3 +197,69 @@ sources around it; they were not kept in the project.
    that name.
    Fix: strcmp sets a variable, and the if statement tests it.
    Run: signoff sim signoff/ledra.toml inl --corner tt.
+
+7. Crossing runs
+================
+
+7.1 Mirror input cascode in triode with fast PMOS, hot
+   Symptom: at 0.45 V input and code 63 the input cascode xci1 had 0.10 V
+   across it against a V_DSsat of 0.19 V at fs_hot, and 0.16 V against
+   0.17 V at ff_hot_1v62. At 0.10 V input it sat at 13 mV (fs_hot) and
+   20 mV (ff_hot, a CI corner). k_m fell from 1.049 at 0.10 V to 1.038 at
+   0.45 V at fs_hot, against 1.033 at every input at tt and ss_cold.
+   Cause: the cascode gate line is one lvt diode (xpvc, 1/4 at 2 uA), so
+   vdd - vbc follows one threshold (0.82 V at fs_hot, 1.10 V at ss_cold)
+   while the room in the input branch is V_SG of the mirror device (0.33 V
+   at 0.10 V input, 0.50 V at 0.45 V, at fs_hot). The mirror device takes
+   0.31 to 0.39 V of it and leaves the cascode almost nothing. The output
+   cascodes keep 0.48 V of margin and the follower 0.59 V, so only k_m moves.
+   The points of k_m over the input give an INL share of about 0.04 % of
+   full scale, and no row of the specification is missed.
+   Fix: not mended, since ledra_mirror and ledra_bias are not changed in
+   this work. Single changes were run on copies of the two blocks: a wider
+   vbc diode (2/4, 4/4) moves the shortfall onto the mirror devices (margin
+   -0.01 V and -0.14 V at fs_hot, 0.45 V), half-width mirror devices leave
+   the cascode at 20 mV, and a two-device replica stack for vbc (lvt 40/4
+   over 40/1 and wider) works cold but starves the mirror devices hot. The
+   proposal is cascodes of W = 40 um (xci, and 41.28 um for xca and xcb),
+   which lowers their V_DSsat, with xpvc at W = 2 um, L = 4 um, which
+   raises vbc. At 0.45 V and code 63 the margins are then 0.080 and 0.022 V
+   (fs_hot), 0.077 and 0.094 V (ff_hot), 0.072 and 0.58 V (ss_cold) and
+   0.070 and 0.64 V (sf_cold) for mirror device and cascode, with the
+   follower margin unchanged. The cascode stays in triode at 0.10 V and hot
+   corners, which a fixed vbc cannot avoid over a 10:1 current range. The
+   change must be checked on the inl, supply and startup testbenches and on
+   the bias start-up, since the cascode gates load vbc four times more.
+   Run: make crossings (vi_mirror at fs_hot and ff_hot_1v62), and copies of
+   the vi_mirror testbench sweeping the input and the device widths at
+   fs_hot, ff_hot, ss_cold, sf_cold and tt.
+
+7.2 Trim LSB share with high resistors
+   Symptom: the DAC LSB was 0.277 % of the full-scale current at
+   ff_cold_rc_high against the 0.275 % design target, and 0.195 % at
+   ss_hot_rc_low.
+   Cause: the LSB follows the 10 uA bench bias (36.3 and 34.0 nA there),
+   while the full-scale current is 0.45 V over R1, which moves by about
+   14 % with the resistor corner (13.1 and 17.4 uA). The ratio therefore
+   moves with R1 alone.
+   Fix: none in this work. A unit current taken from a res_high_po replica
+   of R1 would make the share track, at the cost of a reference of its
+   own. The match row is judged at tt, where the share is 0.252 %.
+   Run: make crossings (dac at ff_cold_rc_high and ss_hot_rc_low).
+
+7.3 Core harness started at -50 V on the mirror input
+   Symptom: with both capacitors preset to 1 V and the core enabled from
+   time zero, the period was 907 ns at 15 uA and tt against 664 ns.
+   Cause: the operating point held the bench current source at 15 uA into
+   the mirror input and found a solution with iin at -49.5 V, which the
+   channel's follower cannot reach.
+   Fix: the bench current rises from zero over the first 10 ns, so the
+   operating point carries none.
+   Run: signoff sim of the osc crossing testbench at tt.
+
+7.4 Period scatter hides the code-3 shift
+   Symptom: the frequency over the two periods that code 3 spans read
+   0.21 % off the four periods before it at tt, with no change in circuit.
+   Cause: 2 ns Gear steps scatter single periods by about 0.3 %.
+   Fix: the code-3 testbench runs with 1 ns steps, and reads 0.008 %.
+   Run: signoff sim of the hold testbench at tt with 2 and 1 ns steps.

@@ -6,6 +6,7 @@ import argparse
 import csv
 import datetime
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -180,6 +181,10 @@ design target of the project, named as such.
 """
 
 
+def paragraph(text):
+    return textwrap.fill(text, 78) + "\n"
+
+
 def write_document(table, path):
     crossing = [record for record in table if record["bench"] in BLOCK_BENCHES]
     modes = [record for record in table if record["bench"] in MODE_BENCHES]
@@ -197,19 +202,20 @@ def write_document(table, path):
         ["sf_cold", "sf", "-40", "typical"],
         ["ss_hot_rc_low", "ss", "105", "low"],
         ["ff_cold_rc_high", "ff", "-40", "high"]]) + "\n")
-    text.append("In this kit fs is slow NMOS with fast PMOS. The worst figure of each "
-                "block testbench at each crossing is given in the table below.\n")
+    text.append(paragraph("In this kit fs is slow NMOS with fast PMOS. The worst figure of "
+                          "each block testbench at each crossing is given in the table below."))
     text.append(simple_table(HEADER, result_lines(crossing)) + "\n")
 
     text.append("2. Mode changes\n=================\n")
-    text.append("The mode changes run on the whole channel through the common pin drives. "
-                "Their figures are given in the table below.\n")
+    text.append(paragraph("The mode changes run on the whole channel through the common pin "
+                          "drives. Their figures are given in the table below."))
     text.append(simple_table(HEADER, result_lines(modes)) + "\n")
 
     text.append("3. Misses\n===========\n")
     if missed:
-        text.append("The cases that missed their limit, or gave no figure, are repeated in "
-                    "the table below. Their causes are recorded in Ledra design failures.\n")
+        text.append(paragraph("The cases that missed their limit, or gave no figure, are "
+                              "repeated in the table below. Their causes are recorded in Ledra "
+                              "design failures, section 7."))
         text.append(simple_table(HEADER, result_lines(missed)) + "\n")
     else:
         text.append("No case missed its limit.\n")

@@ -50,8 +50,8 @@ rdb5 db5 dac_b5 1k
 * Bias, mirror and DAC as in the channel
 * ------------------------------------------------------------------------------
 * The bench current stands in for the follower at full scale. The DAC's net
-* sink is the mirror's input current less the bench current, and the input is the
-* mirror's supply current less its two outputs.
+* sink is the mirror's input current less the bench current, and the input
+* is the mirror's supply current less its two outputs.
 xbias   ibias active active_b vbp vbn vbc vbcmp vbdac vdd 0 ledra_bias
 xmirror iin ich1 ich2 vbc vdd_m ledra_mirror
 xdac    dac0 dac1 dac2 dac3 dac4 dac5 dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5
