@@ -12,9 +12,9 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CTRL_JSON  := build/ctrl/ledra_ctrl.json
 CTRL_SPICE := build/spice/ledra_ctrl.spice
 
-.PHONY: all ctrl dac tables test transfer crossings match-long trim-settle clean clean-ctrl
+.PHONY: all ctrl dac tables layout layout-png test transfer crossings match-long trim-settle clean clean-ctrl
 
-all: ctrl dac tables
+all: ctrl dac tables layout
 
 # ------------------------------------------------------------------------------
 # Control logic
@@ -52,6 +52,17 @@ clean-ctrl:
 # The committed netlist must be what its script writes.
 dac: spice/ledra_dac.spice
 	$(PYTHON) scripts/dac_netlist.py --check
+
+# ------------------------------------------------------------------------------
+# Oscillator core layout
+# ------------------------------------------------------------------------------
+
+# Always rewritten, since a planted layout fault patches only the script.
+layout:
+	$(PYTHON) layout/ledra_osc.py --out build/gds/ledra_osc.gds
+
+layout-png: layout
+	$(PYTHON) scripts/layout_plot.py build/gds/ledra_osc.gds doc/ledra_osc_layout.png
 
 # ------------------------------------------------------------------------------
 # Sizing tables (gm/ID and delay, tt)

@@ -263,3 +263,62 @@ sources around it; they were not kept in the project.
    Cause: 2 ns Gear steps scatter single periods by about 0.3 %.
    Fix: the code-3 testbench runs with 1 ns steps, and reads 0.008 %.
    Run: signoff sim of the hold testbench at tt with 2 and 1 ns steps.
+
+8. Oscillator core layout
+=========================
+
+8.1 Bar contacts outside li1
+   Symptom: KLayout reported 46 ct.4 errors (mcon not covered by li1) on
+   the fingered devices.
+   Cause: each li1 strip was sized from its licon column, and on wide
+   fingers the source and drain bar contacts, 0.2 um inside the diffusion
+   edge, reached 10 nm past it.
+   Fix: every li1 strip reaches to within 0.115 um of both diffusion edges.
+   Run: signoff run signoff/ledra_osc.toml --only drc,lvs,pex.
+
+8.2 Colliding track vias
+   Symptom: via.1a_b and via.2 errors on the state, state_b and reset_b
+   tracks.
+   Cause: stubs of one net from the PMOS and the NMOS row landed on their
+   track 0.05 to 0.25 um apart, each with its own via.
+   Fix: a stub that lands within 0.45 um of a via of its own net joins it
+   on metal 2.
+   Run: as 8.1.
+
+8.3 Open MIM unit and a lost load gate
+   Symptom: LVS found four MIM units against two merged pairs, and each
+   comparator's diode net short of one NMOS gate.
+   Cause: the top-left unit's metal-4 strap stopped 1 um short of its
+   plate, and xload1, whose drain and gate are both on diode, kept only its
+   drain stub because terminals were grouped by net.
+   Fix: the strap overlaps the plate by 1 um, and gate contacts are grouped
+   apart from diffusion strips.
+   Run: as 8.1.
+
+8.4 Comparator delay doubled by wiring coupling
+   Symptom: comparator_delay read 19.62 ns at ss_cold on the extracted
+   core, against 11.21 ns on the schematic and a limit of 20 ns.
+   Cause: the gain and stage tracks of each comparator ran side by side,
+   and the gate and drain stubs of xgain, xoutp and xoutn ran 0.24 um
+   apart. This put 1.64 fF from gain to stage and 1.32 fF from the
+   comparator output to gain, both multiplied by the gain of the stage they
+   bridge. With only these two capacitors removed from the extracted deck
+   the delay read 13.0 ns, and with no wiring capacitance 9.6 ns.
+   Fix: the gain track lies between the static vbcmp and active tracks,
+   and the gate contacts of the three devices sit 2 um beyond their drains.
+   The two couplings fell to 0.43 and 0.45 fF and the delay to 15.76 ns at
+   ss_cold.
+   Run: signoff sim signoff/ledra_osc.toml core --corner ss_cold, on the
+   extraction and with --schematic, and copies of the extracted deck with
+   chosen capacitors removed.
+
+8.5 Top-plate metal extracted as bottom-plate capacitance
+   Symptom: the extraction put 485 fF from each of c1 and c2 to vss, 4.8 %
+   of the 10 pF timing capacitor.
+   Cause: a solid metal-4 plate over each unit is extracted as capacitance
+   to the metal-3 bottom plate, although capm lies between them. Each
+   further 50 um stripe added about 9 fF, most of it fringe.
+   Fix: the top plate is reached by three metal-4 stripes and two edge
+   bars a unit, which leaves 129 fF on each net.
+   Run: signoff extract signoff/ledra_osc.toml ledra_osc with 13, 7 and 3
+   stripes a unit.

@@ -50,7 +50,8 @@ def draw(axes, found, labels, window, title):
     for label in labels:
         x, y = label.origin
         if window[0] <= x <= window[1] and window[2] <= y <= window[3]:
-            axes.annotate(label.text, (x, y), fontsize=6, ha="center", va="center",
+            size = 11 if label.layer == 71 else 6
+            axes.annotate(label.text, (x, y), fontsize=size, ha="center", va="center",
                           bbox=dict(boxstyle="round,pad=0.1", fc="white", ec="none", alpha=0.7))
     axes.set_xlim(window[0], window[1])
     axes.set_ylim(window[2], window[3])
@@ -74,13 +75,13 @@ def main(argv=None):
     whole = (min(xs) - 1, max(xs) + 1, min(ys) - 1, max(ys) + 1)
 
     # device band, between the rails
-    band = (-46, 46, -1, 24)
+    band = (-46, 46, -1, 27)
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(11, 5.2), gridspec_kw={"width_ratios": [1, 1.6]})
     draw(left, found, labels, whole, "ledra_osc, C1 on the top-left/bottom-right diagonal")
     draw(right, found, labels, band, "comparators mirrored about x = 0, latch between")
     left.set_ylabel("y (um)", fontsize=8)
-    right.legend(loc="upper center", fontsize=6, ncol=6, framealpha=0.8)
+    right.legend(loc="upper center", bbox_to_anchor=(0.5, -0.18), fontsize=7, ncol=6, frameon=False)
     figure.tight_layout()
     pathlib.Path(args.png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.png, dpi=110)
