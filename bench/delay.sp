@@ -10,14 +10,15 @@ Ledra loop delay
 * Window, in oscillator periods
 * ------------------------------------------------------------------------------
 * Two periods are skipped at full scale and one at 0.10 V. The period comes
-* from the first two C1 ramps, which the probes hold at the slowest corner
-* (ss_hot, about 0.86 us a period at 0.45 V and 3.9 us at 0.10 V).
+* from the first two C1 crossings, which can come as late as two periods
+* after en, so the probes hold 2.5 periods of the slowest corner (ss_hot,
+* about 0.86 us a period at 0.45 V and 3.9 us at 0.10 V).
 .param   t_en     = 200n
 .csparam t_en     = 200n
 .csparam skip_hi  = 2
 .csparam skip_lo  = 1
-.csparam probe_hi = 2u
-.csparam probe_lo = 7u
+.csparam probe_hi = 2.5u
+.csparam probe_lo = 10u
 .param   vin_sel  = 0.45
 .param   code_a   = 32
 .param   code_b   = 32

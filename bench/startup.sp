@@ -29,12 +29,13 @@ vsel1  sel1_s  0 0
 * Windows, in periods of the corner's own frequency
 * ------------------------------------------------------------------------------
 * Each case runs to its periods after its origin (en, vref rising, or time
-* zero for the preset case). The probes must hold three rising edges at the
-* slowest corner (ss_hot, about 3.9 us a period at 0.10 V, 0.86 us at 0.45 V).
+* zero for the preset case). The period is taken after the origin, because fout
+* can toggle fast while vref is low. The probes must hold three rising edges
+* after the origin at the slowest corner (ss_hot, about 3.9 us a period at 0.10 V, 0.86 us at 0.45 V).
 .csparam t_en         = 0.5u
 .csparam probe_low    = 14u
 .csparam probe_full   = 3.5u
-.csparam probe_vref   = 6u
+.csparam probe_vref   = 6.5u
 .csparam low_periods  = 11.5
 .csparam full_periods = 15.5
 
@@ -86,8 +87,8 @@ foreach case low full vref preset
   stop when time > $&t_probe
   tran 2n 1
   let vh = v(vdd)[0]/2
-  meas tran t_second when v(fout)=$&vh rise=2
-  meas tran t_third  when v(fout)=$&vh rise=3
+  meas tran t_second when v(fout)=$&vh rise=2 td=$&t_origin
+  meas tran t_third  when v(fout)=$&vh rise=3 td=$&t_origin
   let t_end = t_origin + periods*(t_third - t_second)
   if t_end > t_probe
     delete all
