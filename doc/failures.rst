@@ -198,6 +198,23 @@ sources around it; they were not kept in the project.
    Fix: strcmp sets a variable, and the if statement tests it.
    Run: signoff sim signoff/ledra.toml inl --corner tt.
 
+6.7 Start-up window cut short by early vref toggles
+   Symptom: the start-up testbench at ss_cold stopped with 4 edges where 9
+   were needed in the case with vref rising 2 us after en.
+   Cause: the window was sized from the period between the second and third
+   fout edges, and while vref is low fout toggles fast, so the period read
+   short and the run ended early.
+   Fix: the period is taken from edges after the case's origin (vref rising).
+   Run: .ci/run on a clean clone (startup at ss_cold).
+
+6.8 Delay probe shorter than two slow periods
+   Symptom: the loop delay testbench gave no value at ss_cold and ss_hot.
+   Cause: the probe that measures the period from the first two C1
+   crossings was sized for 1.5 periods, and the second crossing can come two
+   periods after en.
+   Fix: both probes hold 2.5 periods of the slowest corner.
+   Run: .ci/run on a clean clone, then signoff sim of delay at four corners.
+
 7. Crossing runs
 ================
 
