@@ -32,35 +32,38 @@ input. The channels share everything except their input pair.
 ## 1. Results
 
 The figures below are the worst over channels, inputs and corners (tt,
-ss_cold, ss_hot, ff_hot) from one run of `.ci/run` on a clean clone of
-commit 9425d3c, except where a row is judged at tt only.
+ss_cold, ss_hot, ff_hot). They come from `.ci/run` on a clean clone of
+commit 7c59a67, except start-up and loop delay, which come from
+`signoff sim` of the startup and delay testbenches at the four corners on
+commit bb3e803, after the two window faults of doc/failures.rst (6.7, 6.8)
+were mended.
 
-| Figure (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| Full scale at 0.45 V, code 32 (transfer), MHz | 1.47 to 1.53 at tt, 1.0 to 2.2 | 1.503 to 1.504 | 1.257 | 1.167 | 1.833 | met |
-| Endpoint INL, 0.10 to 0.45 V (inl), % FS | 1.5 (stretch 0.5) | 0.10 | 0.11 | 0.14 | 0.17 | met on the schematic, extraction open |
-| Match at 0.3 V after trim, 8 mismatch samples (match), % FS | 0.4 | 0.29 | | | | met |
-| Match at 0.3 V at code 32, reported (match), % FS | 0.4, stretch | 1.88 | | | | not met (stretch) |
-| Supply shift at 0.3 V, 1.62 to 1.98 V, -40/27/105 C (supply), % FS | 0.5 | 0.085 | 0.056 | 0.056 | 0.047 | met |
-| V-I loop phase margin (stability), deg | at least 55 | 83.3 | 85.2 | 83.8 | 80.7 | met |
-| Start-up, four cases (startup), periods | 5 | 0.71 | 0.68 | 0.68 | 0.71 | met |
-| Supply current at 0.45 V (current), uA | 220 at tt | 100.7 | | | | met |
-| Loop delay, crossing to latch (delay), ns | 20 | 9.0 | 11.9 | 11.0 | 7.5 | met |
-| Full-scale change with unselected inputs exchanged (transfer), % | 0.2, project row | 0.008 | 0.020 | 0.083 | 0.037 | met |
+| Figure (bench) | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Full scale at 0.45 V, code 32 (transfer), MHz | 1.47 to 1.53 at tt | 1.503 to 1.505 | tt | schematic | met |
+| Full scale over corners (transfer), MHz | 1.0 to 2.2 | 1.168 to 1.834 | ss_hot, ff_hot | schematic | met |
+| Endpoint INL, 0.10 to 0.45 V (inl), % FS | 1.5 (stretch 0.5) | 0.132 | ff_hot | schematic | met on the schematic, extraction open |
+| Match at 0.3 V after trim, 8 samples (match), % FS | 0.4 | 0.195 | tt sample 6 | schematic | met |
+| Match at 0.3 V at code 32 (match), % FS | 0.4, stretch | 1.68 | tt sample 8 | schematic | not met (stretch) |
+| Supply shift at 0.3 V (supply), % FS | 0.5 | 0.089 | tt, 105 C | schematic | met |
+| V-I loop phase margin (stability), deg | at least 55 | 80.7 | ff_hot | schematic | met |
+| Start-up, four cases (startup), periods | 5 | 0.99 | ss_cold | schematic | met |
+| Supply current at 0.45 V (current), uA | 220 at tt | 100.7 | tt | schematic | met |
+| Loop delay, crossing to latch (delay), ns | 20 | 11.7 | ss_cold | schematic | met |
+| Comparator delay of the core alone (core), ns | 20 | 15.8 | ss_cold | extracted core | met |
+| Full-scale change with unselected inputs exchanged (transfer), % | 0.2, project row | 0.064 | ss_hot | schematic | met |
 
-The netlist of every figure is the schematic: spice/*.spice with
-build/spice/ledra_ctrl.spice, and no extracted layout. The model, jitter,
-counter, logic and flow rows are not built yet.
+The oscillator core is drawn by layout/ledra_osc.py (doc/ledra_osc_layout.png)
+and signed off on its own in signoff/ledra_osc.toml: clean in Magic's and
+KLayout's DRC, matched in netgen LVS, 17678 um2, 524 fF of extracted wiring
+capacitance (about 129 fF on each timing capacitor). The channel
+configuration still simulates the core's schematic, so every channel figure
+above is from the schematic.
 
-The transfer of the three channels at tt is drawn in doc/transfer_tt.png,
-made by `make transfer` from the inl testbench (schematic). The channels lie
-within 0.1 % of full scale of each other at code 32 there, since the nominal
-run has no mismatch.
-
-The rows that are not met, and the parts not built yet, are listed in
-signoff/pending with their reasons. A 10 us transient of the whole channel
-costs about 35 s of one core at tt (the current testbench, run alone), more
-than the 20 s planned for it.
+The 32-sample long match run, the crossing runs and the mode changes are
+reported in doc/match_long.rst and doc/crossings.rst. The rows that are not
+met, and the parts not built yet, are listed in signoff/pending with their
+reasons.
 
 ## 2. Use
 
@@ -74,15 +77,18 @@ make test
 ```
 
 `make all` builds the control logic (Yosys onto sky130_fd_sc_hd, written as
-kit-cell SPICE) and checks the generated DAC netlist. `.ci/run` builds
+kit-cell SPICE) and the core's GDS (build/gds), and checks the generated DAC
+netlist. `make crossings`, `make match-long` and `make trim-settle` are the
+runs kept outside CI. `.ci/run` builds
 everything from source, runs the tests and runs `signoff run` on each
 configuration in signoff/.
 
 ## 3. Tools
 
 The project needs ngspice with libngspice, Yosys with read_slang, the
-sky130A PDK under $PDK_ROOT, Python 3.11 with numpy, scipy, pytest and
-matplotlib (requirements.txt), and the sign-off command `signoff`. The
+sky130A PDK under $PDK_ROOT, Magic, netgen and KLayout for the core's
+sign-off, Python 3.11 with numpy, scipy, pytest, matplotlib and gdstk
+(requirements.txt), and the sign-off command `signoff`. The
 testbenches and the trim search are the project's own, and `signoff` judges
 them against signoff/ledra.limits.toml. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on
@@ -100,6 +106,7 @@ The layout of the tree is given in the table below.
 | bench/ | ngspice testbenches, one for each row of the limits file |
 | ledra/ | measurement code, post-processing and the trim search |
 | scripts/ | gm/ID and delay tables, netlist writers, plots |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| layout/ | ledra_osc.py, the gdstk script of the oscillator core |
+| signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | design review table, design failures, plots |
 | tests/ | pytest tests, with test inputs in tests/cases/ |
