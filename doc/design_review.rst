@@ -149,9 +149,11 @@ The findings R1 to R7, S3-1, S3-2 and S3-3 are serious, the others minor.
    * - S3-6
      - LVS and a C-only extraction cannot see a quad drawn C1 C1 over C2 C2.
      - minor
-     - A pytest on the built GDS is to check the centroid and the mirror
-       symmetry of the comparators. The layout is not committed yet.
-     - fault_layout and inl_extracted_core in signoff/pending.
+     - tests/test_layout.py checks on the built GDS that C1 and C2 share one
+       centroid on the two diagonals and that the comparators are mirror
+       images. The layout fault's build step rebuilds the GDS.
+     - make test in CI, and the lvs fault of signoff/ledra_osc.toml (caught
+       in .ci/run on commit bb3e803).
 
 2. Crossing runs
 ================
