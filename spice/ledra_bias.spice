@@ -37,10 +37,11 @@ xpoffc vbcmp  active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * ------------------------------------------------------------------------------
 * vbc, mirror cascode gate
 * ------------------------------------------------------------------------------
-* weak diode at 2 uA puts the mirror devices at V_SD 0.28 V (ss_cold) to
-* 0.41 V (ff_hot) at 16 uA, enough to keep them saturated
+* Diode at 2 uA sets the split of the headroom between the mirror devices and
+* their cascodes. It is narrowest with fast PMOS hot, where both sit some 0.03
+* to 0.09 V above V_DSsat at 16 uA.
 xnvc   vbc    vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpvc   vbc    vbc  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpvc   vbc    vbc  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2.2 l=4 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xpoffv vbc    active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
