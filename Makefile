@@ -5,6 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 YOSYS    ?= yosys
+JOBS     ?= 2
 
 HD_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -12,7 +13,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CTRL_JSON  := build/ctrl/ledra_ctrl.json
 CTRL_SPICE := build/spice/ledra_ctrl.spice
 
-.PHONY: all ctrl dac tables layout layout-png test transfer crossings match-long trim-settle clean clean-ctrl
+.PHONY: all ctrl dac tables layout layout-png test transfer crossings match-long trim-settle step-table clean clean-ctrl
 
 all: ctrl dac tables layout
 
@@ -87,9 +88,9 @@ transfer: ctrl
 # Block testbenches at the crossings and mode changes of the whole channel,
 # outside CI. Two runs at a time, each into its own folder. A run that fails
 # leaves no figure, which fails the table script.
-crossings: ctrl
+crossings: ctrl layout
 	@mkdir -p build/crossings/logs
-	$(PYTHON) scripts/crossings_table.py --list | xargs -P 2 -L 1 sh -c \
+	$(PYTHON) scripts/crossings_table.py --list | xargs -P $(JOBS) -L 1 sh -c \
 	    'signoff sim bench/crossings.toml $$0 --corner $$1 --out build/crossings/$$0/$$1 \
 	    > build/crossings/logs/$$0.$$1.log 2>&1; head -n 1 build/crossings/logs/$$0.$$1.log' || true
 	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.rst
@@ -102,9 +103,13 @@ clean: clean-ctrl
 # ------------------------------------------------------------------------------
 
 # Trimmed and untrimmed spread over 32 fixed seeds at tt, in a folder of its own
-match-long: ctrl
-	signoff sim signoff/ledra.toml match --corner tt --samples 32 -j 3 --out build/match-long || true
+match-long: ctrl layout
+	signoff sim signoff/ledra.toml match --corner tt --samples 32 -j 4 --out build/match-long || true
 	$(PYTHON) scripts/match_long_report.py build/match-long/spec/values.csv doc/match_long.png
+
+# transfer, supply, inl and match at tt, at the committed step and half of it
+step-table: ctrl layout
+	$(PYTHON) scripts/step_table.py --out build/step -j $(JOBS)
 
 # Periods after each trim code and input change, channel A at tt
 trim-settle: ctrl

@@ -39,8 +39,9 @@ vsel1  sel1_s  0 0
 .csparam low_periods  = 11.5
 .csparam full_periods = 15.5
 
-* 2 ns steps keep the period within 0.3 % of a 1 ns run at half the cost. Gear
-* integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
+* 2 ns steps read the period up to 0.5 % short, far below what moves a
+* period count or the supply current. Gear integration, because trapezoidal
+* ringing on the latch at 2 ns skipped a ramp.
 .option klu method=gear
 
 .control

@@ -30,9 +30,12 @@ vsel1  sel1_s  0 0
 .csparam probe_mid   = 5u
 .csparam run_periods = 9.5
 
-* 2 ns steps keep the period within 0.3 % of a 1 ns run at half the cost. Gear
-* integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
-.option klu method=gear
+* At the default truncation-error tolerance (trtol=7) a 2 ns run read full
+* scale 0.5 % above a 1 ns run, and the error sits at the latch edges, not on
+* the ramps. trtol=1 at 2 ns agrees with a 0.5 ns run to 0.02 %, closer than
+* a 1 ns run at the default tolerance, and costs less. Gear integration,
+* because trapezoidal ringing on the latch at 2 ns skipped a ramp.
+.option klu method=gear trtol=1
 
 .control
 set num_threads=1
