@@ -1,15 +1,13 @@
 # ==============================================================================
 # modes.py  Figures of the start-up and mode-change testbenches
 # ==============================================================================
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from ledra.measure import MeasureError, crossings, startup_periods
-from ledra.post import enable_time, fout_edges, mean_frequency, segments
-from ledra.waveform import WaveformError, read_wrdata
+from ledra.post import dispatch, enable_time, fout_edges, mean_frequency, segments
+from ledra.waveform import read_wrdata
 
 # ------------------------------------------------------------------------------
 # Windows, in oscillator periods
@@ -145,18 +143,7 @@ BENCHES = {"osc": osc, "enable": enable, "select": select, "hold": hold, "trim":
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m ledra.modes {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        for name, value in BENCHES[argv[1]](folder, vdd):
-            print(f"{name} = {value:.6g}")
-    except (KeyError, MeasureError, WaveformError) as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return dispatch("ledra.modes", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -146,19 +146,24 @@ BENCHES = {"transfer": transfer, "inl": inl, "supply": supply, "startup": startu
            "stability": stability}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m ledra.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+def dispatch(module, benches, argv):
+    """Run one bench's measurement on $SIGNOFF_DIR and print its figures."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        for name, value in BENCHES[argv[1]](folder, vdd):
+        for name, value in benches[argv[1]](folder, vdd):
             print(f"{name} = {value:.6g}")
     except (KeyError, MeasureError, WaveformError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    return dispatch("ledra.post", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -2,14 +2,12 @@
 # ==============================================================================
 # trim_settle.py  Periods after each trim code or input change
 # ==============================================================================
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from ledra.match import MATCH_INPUT, LOW_INPUT, MID_CODE, ChannelRun, netlist, select
-from ledra.ngshared import Session, SimulationError
+from ledra.match import MATCH_INPUT, LOW_INPUT, MID_CODE, ChannelRun, channel_session, select
+from ledra.ngshared import SimulationError
 
 PERIODS = 6
 
@@ -30,14 +28,7 @@ def periods_after(run, count):
 
 
 def main():
-    root = Path.cwd()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    session = Session(log_path=folder / "trim_settle.log")
-    for setting in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue"):
-        session.command(setting)
-    session.load(netlist(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, vdd))
-    session.saves = ["v(fout)"]
+    session, vdd = channel_session("trim_settle.log")
 
     select(session, "a", vdd)
     run = ChannelRun(session, "a", vdd, period_guess=1.0 / (3.3e6 * MATCH_INPUT))
