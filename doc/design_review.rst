@@ -11,7 +11,7 @@ signoff/pending.
 1. Findings
 ===========
 
-The findings R1 to R7, S3-1, S3-2 and S3-3 are serious, the others minor.
+The findings R1 to R7, S3-1, S3-2, S3-3 and S3-10 are serious, the others minor.
 
 .. list-table::
    :header-rows: 1
@@ -128,13 +128,17 @@ The findings R1 to R7, S3-1, S3-2 and S3-3 are serious, the others minor.
      - Halving the step moves the trim decision, so a step test of the match
        bench would judge quantization.
      - serious
-     - The step is to be judged at fixed codes. The step table has not been
-       run yet and stands in signoff/pending.
-     - step_table in signoff/pending.
+     - The match bench is judged at held codes (ledra/match.py --codes-file).
+       At the default truncation-error tolerance the 2 ns step read full
+       scale 0.5 % high and moved supply shift, INL and the spreads by more
+       than a tenth of their limits against 1 ns. transfer, supply, inl and
+       match now run at 2 ns with trtol=1, which a half-step run confirms.
+     - make step-table (Ledra integration step).
    * - S3-3
      - A mended crossing kept as a CI row adds a whole corner to every row.
      - serious
-     - Crossing cases stay in make crossings and doc/crossings.rst.
+     - Crossing cases stay in make crossings and in Ledra crossing runs and
+       mode changes.
      - make crossings.
    * - S3-4
      - The long run and a one-sample match run share one output folder.
@@ -154,6 +158,34 @@ The findings R1 to R7, S3-1, S3-2 and S3-3 are serious, the others minor.
        images. The layout fault's build step rebuilds the GDS.
      - make test in CI, and the lvs fault of signoff/ledra_osc.toml (caught
        in .ci/run on commit bb3e803).
+   * - S3-7
+     - ledra_osc kept a vbn port that nothing inside it used.
+     - minor
+     - The port was removed from the subcircuit and from the top level.
+     - lvs of signoff/ledra_osc.toml, and every channel testbench.
+   * - S3-8
+     - Crossing fs, 1.62 V, 105 C, 0.45 V input, code 63: the mirror input
+       cascode sat in triode (margin -0.084 V).
+     - minor
+     - Cascodes widened to 60 and 63.6 um and the vbc diode to 2.2/4 um. The
+       margin is 0.028 V there, short of the 0.05 V target, and at least
+       0.065 V at every other crossing (Ledra design failures, 7.1).
+     - vi_mirror of make crossings; crossing_mirror_cascode in
+       signoff/pending.
+   * - S3-9
+     - Crossing ff, 1.62 V, -40 C, high passives: the DAC LSB was 0.277 % of
+       full-scale current against the 0.275 % target.
+     - minor
+     - Not mended. The LSB follows the bench bias and full scale follows R1.
+     - dac of make crossings; crossing_dac_lsb_share in signoff/pending.
+   * - S3-10
+     - The extracted core adds 129 fF to each timing capacitor and lowered
+       full scale at tt to 1.471 MHz, at the 1.47 MHz limit.
+     - serious
+     - k_m raised from 1.032 to 1.06, and every channel row now simulates
+       the extracted core.
+     - full_scale_typ and the other channel rows in CI, on the extracted
+       core.
 
 2. Crossing runs
 ================
@@ -191,5 +223,5 @@ at 0.45 V.
 
 The budgets are 0.2 V for the pair, 0.17 V for the tail and switch and 0.2 V
 for the follower. The kit's skew naming was read from single-device DC sweeps
-at 1 uA and 105 C, which were not kept. The other crossings and the mode
-changes of the plan are stage 2 work.
+at 1 uA and 105 C, which were not kept. Every crossing and mode change is
+given in Ledra crossing runs and mode changes.

@@ -215,6 +215,22 @@ sources around it; they were not kept in the project.
    Fix: both probes hold 2.5 periods of the slowest corner.
    Run: .ci/run on a clean clone, then signoff sim of delay at four corners.
 
+6.9 Full scale read 0.5 % high at 2 ns steps
+   Symptom: at tt on the extracted core, transfer read full scale 1.5009 to
+   1.5022 MHz at 2 ns steps and 1.4933 to 1.4938 MHz at 1 ns. The supply
+   shift moved from 0.113 to 0.213 %, a sample's trimmed spread at held
+   codes by 0.076 %, and the single-period trim trials scattered.
+   Cause: the truncation-error tolerance (trtol, 7 by default) let the
+   steps through the comparator and latch edges grow too long. A 2 ns run
+   with trtol=1 read 1.4928 MHz, a 0.5 ns run 1.4929 to 1.4931 MHz, and a
+   4 ns run with trtol=1 scattered again, so the step ceiling matters
+   only above 2 ns.
+   Fix: transfer, supply, inl and match keep 2 ns steps with trtol=1, at
+   about 1.7 times the CPU time of the old setting. trtol=2 and 3 ns steps
+   were tried and read up to 0.3 % high at ff_hot.
+   Run: make step-table, and copies of the transfer testbench at tt, ss_cold
+   and ff_hot with each setting.
+
 7. Crossing runs
 ================
 
@@ -232,24 +248,20 @@ sources around it; they were not kept in the project.
    cascodes keep 0.48 V of margin and the follower 0.59 V, so only k_m moves.
    The points of k_m over the input give an INL share of about 0.04 % of
    full scale, and no row of the specification is missed.
-   Fix: not mended, since ledra_mirror and ledra_bias are not changed in
-   this work. Single changes were run on copies of the two blocks: a wider
-   vbc diode (2/4, 4/4) moves the shortfall onto the mirror devices (margin
-   -0.01 V and -0.14 V at fs_hot, 0.45 V), half-width mirror devices leave
-   the cascode at 20 mV, and a two-device replica stack for vbc (lvt 40/4
-   over 40/1 and wider) works cold but starves the mirror devices hot. The
-   proposal is cascodes of W = 40 um (xci, and 41.28 um for xca and xcb),
-   which lowers their V_DSsat, with xpvc at W = 2 um, L = 4 um, which
-   raises vbc. At 0.45 V and code 63 the margins are then 0.080 and 0.022 V
-   (fs_hot), 0.077 and 0.094 V (ff_hot), 0.072 and 0.58 V (ss_cold) and
-   0.070 and 0.64 V (sf_cold) for mirror device and cascode, with the
-   follower margin unchanged. The cascode stays in triode at 0.10 V and hot
-   corners, which a fixed vbc cannot avoid over a 10:1 current range. The
-   change must be checked on the inl, supply and startup testbenches and on
-   the bias start-up, since the cascode gates load vbc four times more.
-   Run: make crossings (vi_mirror at fs_hot and ff_hot_1v62), and copies of
-   the vi_mirror testbench sweeping the input and the device widths at
-   fs_hot, ff_hot, ss_cold, sf_cold and tt.
+   Fix: the margin left at fs_hot is the sum of both devices' margins, about
+   0.1 V at 0.45 V input, so a fixed vbc can split it but not enlarge it.
+   Single changes were run on copies of the two blocks: a wider vbc diode
+   (2/4, 4/4) moves the shortfall onto the mirror devices, half-width mirror
+   devices leave less for both, and a two-device replica stack for vbc (lvt
+   40/4 over 40/1) works cold but starves the mirror devices hot. Wider
+   cascodes lower their V_DSsat and enlarge the sum. The cascodes are now
+   W = 60 um (xci) and 63.6 um (xca, xcb), and xpvc is W = 2.2 um, L = 4 um.
+   At 0.45 V and code 63 the worst margins are then 0.028 V for the input
+   cascode (fs_hot, still short of the 0.05 V target) and 0.065 V for the
+   mirror devices (ss_hot_rc_low and fs_cold). Every other crossing keeps
+   0.075 V or more, and ff_hot keeps 0.084 and 0.099 V.
+   Run: vi_mirror of make crossings at every crossing and at the four CI
+   corners, on copies with the cascode and xpvc widths swept.
 
 7.2 Trim LSB share with high resistors
    Symptom: the DAC LSB was 0.277 % of the full-scale current at
@@ -339,3 +351,16 @@ sources around it; they were not kept in the project.
    bars a unit, which leaves 129 fF on each net.
    Run: signoff extract signoff/ledra_osc.toml ledra_osc with 13, 7 and 3
    stripes a unit.
+
+8.6 Full scale at the lower limit on the extracted core
+   Symptom: with the channel simulating the extracted ledra_osc, full scale
+   at tt read 1.4714 to 1.4728 MHz against 1.503 to 1.505 MHz on the
+   schematic, within 0.1 % of the 1.47 MHz limit.
+   Cause: the extraction adds 129 fF of wiring to each timing capacitor
+   (1.3 %), and the wiring of the comparator inputs, switches and latch
+   lengthens each half period further.
+   Fix: k_m was raised from 1.032 to 1.06 (output devices W = 10.6 um), which
+   also covers the drain junctions of the wider output cascodes of 7.1. Full
+   scale then read 1.5009 to 1.5022 MHz at tt.
+   Run: signoff sim signoff/ledra.toml transfer --corner tt, on the extracted
+   core before and after the change.
