@@ -81,7 +81,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Transfer of all three channels at tt, from the inl testbench's staircase
-transfer: ctrl
+transfer: ctrl layout
 	signoff sim signoff/ledra.toml inl --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/transfer_plot.py build/signoff/ledra.sim.inl/spec/inl/tt doc/transfer_tt.png
 

@@ -186,6 +186,22 @@ The findings R1 to R7, S3-1, S3-2, S3-3 and S3-10 are serious, the others minor.
        the extracted core.
      - full_scale_typ and the other channel rows in CI, on the extracted
        core.
+   * - S3-11
+     - Crossings ss, fs and sf at -40 C: with the wider vbc diode of S3-8 the
+       fall of k_m over a ramp reached 0.26 % against a 0.2 % target.
+     - minor
+     - Not mended. The fall lengthens every period alike, a gain term common
+       to the three channels (Ledra design failures, 7.1).
+     - vi_mirror of make crossings; crossing_mirror_droop in
+       signoff/pending.
+   * - S3-12
+     - Crossings ff, fs and ss at 105 C: the running extracted core kicks
+       vbcmp by 1.2 %, so the bias start-up case reads 5.8 us against 3 us.
+     - minor
+     - Not mended. vbcmp settles within 2 us, and the comparator delay stays
+       within its limit (Ledra design failures, 7.5).
+     - bias of make crossings; crossing_bias_vbcmp_ripple in
+       signoff/pending.
 
 2. Crossing runs
 ================

@@ -259,7 +259,13 @@ sources around it; they were not kept in the project.
    At 0.45 V and code 63 the worst margins are then 0.028 V for the input
    cascode (fs_hot, still short of the 0.05 V target) and 0.065 V for the
    mirror devices (ss_hot_rc_low and fs_cold). Every other crossing keeps
-   0.075 V or more, and ff_hot keeps 0.084 and 0.099 V.
+   0.075 V or more, and ff_hot keeps 0.084 and 0.099 V. The wider vbc diode
+   took 0.025 V from the output mirror devices cold, and the fall of k_m
+   from C1 at 0.05 V to 0.55 V rose from 0.14 to 0.25 % at ss_cold and
+   0.26 % at sf_cold, against a 0.2 % design target. Every ramp spans the
+   same voltage, so this fall lengthens every period by the same fraction
+   and acts as a gain term common to all channels. It is left, and stands
+   in signoff/pending.
    Run: vi_mirror of make crossings at every crossing and at the four CI
    corners, on copies with the cascode and xpvc widths swept.
 
@@ -292,6 +298,25 @@ sources around it; they were not kept in the project.
    Cause: 2 ns Gear steps scatter single periods by about 0.3 %.
    Fix: the code-3 testbench runs with 1 ns steps, and reads 0.008 %.
    Run: signoff sim of the hold testbench at tt with 2 and 1 ns steps.
+
+7.5 Comparator bias line kicked by the running core
+   Symptom: with the extracted core in the channel, the bias start-up case
+   read 5.7 to 5.8 us at ff_hot_1v62, fs_hot and ss_hot_rc_low against
+   1.3 to 1.5 us on the schematic core. vbcmp settled within 2 us but its
+   distance from the final value kept rising to 1.2 % (3.9 mV of a 0.32 V
+   V_SG) in the last microsecond, at 2 ns steps with trtol=7 and with
+   trtol=1 alike.
+   Cause: the extraction couples vbcmp to the switching nets of the core
+   (1.8 fF to active, 0.1 to 0.3 fF each to the latch, comparator and
+   capacitor nets), and on a hot, fast line of 0.32 V the kicks exceed the
+   1 % window. The case reads the last 1 % crossing, so a steady ripple
+   shows as late settling.
+   Fix: none in this work. The comparator delay on the extraction stays
+   within its limit at every crossing (15.7 ns at most). A decoupling MIM
+   capacitor of about 2 pF from vbcmp to vdd in ledra_bias would cut the
+   kicks some sevenfold.
+   Run: make crossings (bias), and a copy of the bias testbench printing
+   the largest error of each line over its last microsecond at ff_hot_1v62.
 
 8. Oscillator core layout
 =========================

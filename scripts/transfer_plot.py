@@ -27,7 +27,7 @@ def main(folder, image):
         axis.plot(levels, freqs / 1e6, style, markersize=4, label=f"channel {channel.upper()}")
     axis.set_xlabel("Input (V)")
     axis.set_ylabel("fout (MHz)")
-    axis.set_title("Transfer at tt, schematic")
+    axis.set_title("Transfer at tt, extracted core")
     axis.grid(True, linewidth=0.3)
     axis.legend()
     figure.tight_layout()

@@ -33,37 +33,35 @@ input. The channels share everything except their input pair.
 
 The figures below are the worst over channels, inputs and corners (tt,
 ss_cold, ss_hot, ff_hot). They come from `.ci/run` on a clean clone of
-commit 7c59a67, except start-up and loop delay, which come from
-`signoff sim` of the startup and delay testbenches at the four corners on
-commit bb3e803, after the two window faults of doc/failures.rst (6.7, 6.8)
-were mended.
+commit e8ce88c. Every channel row simulates the schematic blocks with the
+extracted ledra_osc (capacitance only), so the netlist column reads
+"extracted core" for them.
 
 | Figure (bench) | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Full scale at 0.45 V, code 32 (transfer), MHz | 1.47 to 1.53 at tt | 1.503 to 1.505 | tt | schematic | met |
-| Full scale over corners (transfer), MHz | 1.0 to 2.2 | 1.168 to 1.834 | ss_hot, ff_hot | schematic | met |
-| Endpoint INL, 0.10 to 0.45 V (inl), % FS | 1.5 (stretch 0.5) | 0.132 | ff_hot | schematic | met on the schematic, extraction open |
-| Match at 0.3 V after trim, 8 samples (match), % FS | 0.4 | 0.195 | tt sample 6 | schematic | met |
-| Match at 0.3 V at code 32 (match), % FS | 0.4, stretch | 1.68 | tt sample 8 | schematic | not met (stretch) |
-| Supply shift at 0.3 V (supply), % FS | 0.5 | 0.089 | tt, 105 C | schematic | met |
-| V-I loop phase margin (stability), deg | at least 55 | 80.7 | ff_hot | schematic | met |
-| Start-up, four cases (startup), periods | 5 | 0.99 | ss_cold | schematic | met |
-| Supply current at 0.45 V (current), uA | 220 at tt | 100.7 | tt | schematic | met |
-| Loop delay, crossing to latch (delay), ns | 20 | 11.7 | ss_cold | schematic | met |
-| Comparator delay of the core alone (core), ns | 20 | 15.8 | ss_cold | extracted core | met |
-| Full-scale change with unselected inputs exchanged (transfer), % | 0.2, project row | 0.064 | ss_hot | schematic | met |
+| Full scale at 0.45 V, code 32 (transfer), MHz | 1.47 to 1.53 at tt | 1.4928 to 1.4929 | tt | extracted core | met |
+| Full scale over corners (transfer), MHz | 1.0 to 2.2 | 1.163 to 1.813 | ss_hot, ff_hot | extracted core | met |
+| Endpoint INL, 0.10 to 0.45 V (inl), % FS | 1.5 (stretch 0.5) | 0.223 | ss_cold | extracted core | met |
+| Match at 0.3 V after trim, 8 samples (match), % FS | 0.4 | 0.179 | tt sample 2 | extracted core | met |
+| Match at 0.3 V at code 32 (match), % FS | 0.4, stretch | 1.68 | tt sample 8 | extracted core | not met (stretch) |
+| Supply shift at 0.3 V (supply), % FS | 0.5 | 0.185 | ss_cold, -40 C | extracted core | met |
+| V-I loop phase margin (stability), deg | at least 55 | 80.7 | ff_hot | schematic (no core in the loop) | met |
+| Start-up, four cases (startup), periods | 5 | 1.85 | ss_cold | extracted core | met |
+| Supply current at 0.45 V (current), uA | 220 at tt | 106.3 | tt | extracted core | met |
+| Loop delay, crossing to latch (delay), ns | 20 | 16.1 | ss_cold | extracted core | met |
+| Comparator delay of the core alone (core), ns | 20 | 15.7 | ss_cold | extracted core | met |
+| Full-scale change with unselected inputs exchanged (transfer), % | 0.2, project row | 0.004 | ss_cold | extracted core | met |
 
 The oscillator core is drawn by layout/ledra_osc.py (doc/ledra_osc_layout.png)
 and signed off on its own in signoff/ledra_osc.toml: clean in Magic's and
 KLayout's DRC, matched in netgen LVS, 17678 um2, 524 fF of extracted wiring
-capacitance (about 129 fF on each timing capacitor). The channel
-configuration still simulates the core's schematic, so every channel figure
-above is from the schematic.
+capacitance (about 129 fF on each timing capacitor).
 
-The 32-sample long match run, the crossing runs and the mode changes are
-reported in doc/match_long.rst and doc/crossings.rst. The rows that are not
-met, and the parts not built yet, are listed in signoff/pending with their
-reasons.
+The integration step, the 32-sample long match run, the crossing runs and the
+mode changes are reported in Ledra integration step, Ledra channel match,
+long run, and Ledra crossing runs and mode changes (doc/). The rows that are
+not met, and the parts not built yet, are listed in signoff/pending with
+their reasons.
 
 ## 2. Use
 
@@ -78,8 +76,9 @@ make test
 
 `make all` builds the control logic (Yosys onto sky130_fd_sc_hd, written as
 kit-cell SPICE) and the core's GDS (build/gds), and checks the generated DAC
-netlist. `make crossings`, `make match-long` and `make trim-settle` are the
-runs kept outside CI. `.ci/run` builds
+netlist. `make crossings`, `make match-long`, `make step-table` and
+`make trim-settle` are the runs kept outside CI (JOBS=N sets the parallel
+runs of the first and third). `.ci/run` builds
 everything from source, runs the tests and runs `signoff run` on each
 configuration in signoff/.
 
