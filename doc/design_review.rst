@@ -202,6 +202,14 @@ The findings R1 to R7, S3-1, S3-2, S3-3 and S3-10 are serious, the others minor.
        within its limit (Ledra design failures, 7.5).
      - bias of make crossings; crossing_bias_vbcmp_ripple in
        signoff/pending.
+   * - S3-13
+     - DAC unit mismatch at the 31 to 32 carry estimated at 0.25 LSB sigma,
+       against 0.1 LSB in the plan.
+     - minor
+     - Decided by the long run: worst trimmed spread 0.231 % of 32 samples,
+       under the 0.3 % at which the DAC would be mended. The binary units
+       stay.
+     - make match-long (Ledra channel match, long run).
 
 2. Crossing runs
 ================

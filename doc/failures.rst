@@ -228,8 +228,10 @@ sources around it; they were not kept in the project.
    Fix: transfer, supply, inl and match keep 2 ns steps with trtol=1, at
    about 1.7 times the CPU time of the old setting. trtol=2 and 3 ns steps
    were tried and read up to 0.3 % high at ff_hot.
-   Run: make step-table, and copies of the transfer testbench at tt, ss_cold
-   and ff_hot with each setting.
+   The long match run at the default tolerance read a worst trimmed spread
+   of 0.322 % (sample 8), and 0.231 % over the same 32 seeds with trtol=1.
+   Run: make step-table, make match-long before and after, and copies of the
+   transfer testbench at tt, ss_cold and ff_hot with each setting.
 
 7. Crossing runs
 ================
