@@ -86,7 +86,7 @@ transfer: ctrl layout
 	PYTHONPATH=. $(PYTHON) scripts/transfer_plot.py build/signoff/ledra.sim.inl/spec/inl/tt doc/transfer_tt.png
 
 # Block testbenches at the crossings and mode changes of the whole channel,
-# outside CI. Two runs at a time, each into its own folder. A run that fails
+# outside CI. JOBS runs at a time, each into its own folder. A run that fails
 # leaves no figure, which fails the table script.
 crossings: ctrl layout
 	@mkdir -p build/crossings/logs
@@ -112,5 +112,5 @@ step-table: ctrl layout
 	$(PYTHON) scripts/step_table.py --out build/step -j $(JOBS)
 
 # Periods after each trim code and input change, channel A at tt
-trim-settle: ctrl
+trim-settle: ctrl layout
 	signoff sim bench/trim_settle.toml trim_settle --corner tt --out build/trim-settle

@@ -29,9 +29,10 @@ vsel1  sel1_s  0 0
 * Windows, in periods of the corner's own frequency
 * ------------------------------------------------------------------------------
 * Each case runs to its periods after its origin (en, vref rising, or time
-* zero for the preset case). The period is taken after the origin, because fout
-* can toggle fast while vref is low. The probes must hold three rising edges
-* after the origin at the slowest corner (ss_hot, about 3.9 us a period at 0.10 V, 0.86 us at 0.45 V).
+* zero for the preset case). The period is taken after the origin, because
+* fout can toggle fast while vref is low. The probes must hold three rising
+* edges after the origin at the slowest corner (ss_hot, about 3.9 us a period
+* at 0.10 V, 0.86 us at 0.45 V).
 .csparam t_en         = 0.5u
 .csparam probe_low    = 14u
 .csparam probe_full   = 3.5u

@@ -4,9 +4,9 @@ Ledra crossing runs and mode changes
 
 Every figure below comes from runs outside CI, made by `make crossings`, on
 the schematic blocks (spice/*.spice, with the synthesised control logic as
-kit cells) and the extracted ledra_osc. Each block runs its shortest testbench once at every
-crossing, and the whole channel runs each mode change at tt, ss_cold and
-ff_hot. A limit is the specification's where it has one, and otherwise a
+kit cells) and the extracted ledra_osc. Each block runs its shortest
+testbench once at every crossing, and the whole channel runs each mode
+change at tt, ss_cold and ff_hot. A limit is the specification's where it has one, and otherwise a
 design target of the project, named as such.
 
 1. Crossings

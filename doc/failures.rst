@@ -226,8 +226,10 @@ sources around it; they were not kept in the project.
    4 ns run with trtol=1 scattered again, so the step ceiling matters
    only above 2 ns.
    Fix: transfer, supply, inl and match keep 2 ns steps with trtol=1, at
-   about 1.7 times the CPU time of the old setting. trtol=2 and 3 ns steps
-   were tried and read up to 0.3 % high at ff_hot.
+   about 1.1 to 1.4 times the CPU time of the old setting (the two step
+   tables, each run with eight simulations on eight cores). trtol=2 at 2 ns
+   and trtol=1 at 3 ns were tried and read up to 0.3 and 0.6 % high at
+   ff_hot.
    The long match run at the default tolerance read a worst trimmed spread
    of 0.322 % (sample 8), and 0.231 % over the same 32 seeds with trtol=1.
    Run: make step-table, make match-long before and after, and copies of the
@@ -388,6 +390,8 @@ sources around it; they were not kept in the project.
    lengthens each half period further.
    Fix: k_m was raised from 1.032 to 1.06 (output devices W = 10.6 um), which
    also covers the drain junctions of the wider output cascodes of 7.1. Full
-   scale then read 1.5009 to 1.5022 MHz at tt.
+   scale then read 1.5009 to 1.5022 MHz at tt at the default tolerance, and
+   1.4928 MHz once the step error of 6.9 was removed, 0.5 % under the
+   1.5 MHz centre and within the 1.47 to 1.53 MHz limit.
    Run: signoff sim signoff/ledra.toml transfer --corner tt, on the extracted
    core before and after the change.

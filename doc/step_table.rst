@@ -73,7 +73,8 @@ Untrimmed spread (match)                     2n / 1n  0.885      0.9549     0.06
 Full scale and CPU time of the transfer testbench under each setting are
 given in the table below. These runs were copies of bench/transfer.sp with
 only the step and tolerance changed, run with signoff sim, six at a time on
-eight cores. Settings marked unstable spread the four channel figures by
+eight cores. The CPU time of the last row comes from the step table of
+section 3, with eight runs at a time. Settings marked unstable spread the four channel figures by
 0.1 % or more, where the stable settings agree to 0.03 %.
 
 ===================  ===============  ===============  ===============  ============  =========

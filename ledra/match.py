@@ -19,8 +19,8 @@ LOW_INPUT = 0.10
 FULL_INPUT = 0.45
 MATCH_INPUT = 0.30
 # A trial measures the first whole period after a code change. The trim
-# settling run (make trim-settle) found that period within 0.06 % of the fifth
-# one, no further off than period-to-period scatter, for code steps of 1 to 63.
+# settling run (make trim-settle, extracted core, trtol=1) found that period
+# within 0.002 % of the sixth one for code steps of 1 to 63.
 # The first measure after an input change still lets two periods settle,
 # because one long-run sample read its first trial 4 LSB high without them.
 TRIAL_SETTLE, TRIAL_MEASURE = 0, 1

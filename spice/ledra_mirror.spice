@@ -27,6 +27,8 @@ xci4  iin  vbc  gi   vdd  sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 p
 * ------------------------------------------------------------------------------
 * Output to C1
 * ------------------------------------------------------------------------------
+* Each output device and cascode is 1.06 times its input twin, so the
+* cascodes run at the input cascode's current density.
 xma1  ga   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.6 l=4 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xma2  ga   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.6 l=4 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xma3  ga   iin  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10.6 l=4 ad=3.074 as=3.074 pd=21.78 ps=21.78
