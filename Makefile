@@ -13,9 +13,13 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CTRL_JSON  := build/ctrl/ledra_ctrl.json
 CTRL_SPICE := build/spice/ledra_ctrl.spice
 
-.PHONY: all ctrl dac tables layout layout-png test transfer crossings match-long trim-settle step-table clean clean-ctrl
+DIGITAL_RTL   := rtl/ledra_ctrl.sv rtl/ledra_counter.sv rtl/ledra_digital.sv
+DIGITAL_JSON  := build/digital/ledra_digital.json
+DIGITAL_SPICE := build/spice/ledra_digital.spice
 
-all: ctrl dac tables layout
+.PHONY: all ctrl digital dac tables layout layout-png test transfer crossings match-long trim-settle step-table model-report logic jitter flow clean clean-ctrl
+
+all: ctrl digital dac tables layout
 
 # ------------------------------------------------------------------------------
 # Control logic
@@ -45,6 +49,31 @@ $(CTRL_SPICE): $(CTRL_JSON) scripts/ctrl_spice.py spice/ledra.spice
 
 clean-ctrl:
 	rm -rf build/ctrl $(CTRL_SPICE)
+
+# ------------------------------------------------------------------------------
+# Control logic and period counter
+# ------------------------------------------------------------------------------
+
+digital: $(DIGITAL_SPICE)
+
+# The same cell choice as the control logic. The counter's clock gate is a kit
+# cell instantiated in the RTL, so it passes through as a black box.
+$(DIGITAL_JSON): $(DIGITAL_RTL) Makefile
+	@mkdir -p $(@D)
+	TMPDIR=/tmp $(YOSYS) -q -l build/digital/yosys.log -p " \
+	    read_liberty -lib $(HD_LIB); \
+	    read_slang $(DIGITAL_RTL); \
+	    synth -top ledra_digital -flatten; \
+	    dfflibmap -liberty $(HD_LIB) -dont_use *lpflow*; \
+	    abc -liberty $(HD_LIB) -script +strash;dch,-f;map,-a \
+	        -dont_use *lpflow* -dont_use *probe* -dont_use *clkinv* \
+	        -dont_use *_0 -dont_use *_2 -dont_use *_4 -dont_use *_8; \
+	    opt_clean -purge; \
+	    tee -o build/digital/stat.txt stat -liberty $(HD_LIB); \
+	    write_json $@"
+
+$(DIGITAL_SPICE): $(DIGITAL_JSON) scripts/ctrl_spice.py spice/ledra.spice
+	$(PYTHON) scripts/ctrl_spice.py $< $@ --top ledra_digital --kit $(HD_SPICE) --check spice/ledra.spice
 
 # ------------------------------------------------------------------------------
 # Trim DAC netlist
@@ -114,3 +143,30 @@ step-table: ctrl layout
 # Periods after each trim code and input change, channel A at tt
 trim-settle: ctrl layout
 	signoff sim bench/trim_settle.toml trim_settle --corner tt --out build/trim-settle
+
+# Model bench at the four corners, then the model's records over them: full
+# linearity, all 64 codes and the three channels (doc/model.rst)
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+
+model-report: ctrl digital layout
+	@mkdir -p build/model
+	echo $(MODEL_CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I {} sh -c \
+	    'signoff sim signoff/ledra.toml model --corner {} --out build/model/{} > build/model/{}.log 2>&1; head -n 1 build/model/{}.log'
+	PYTHONPATH=. $(PYTHON) scripts/model_report.py build/model doc/model.rst doc/model_transfer.png
+
+# Period counter testbench and reset test in Icarus
+logic:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) -m ledra.logic
+
+# Jitter estimate at the four corners, each into its own folder
+JITTER_CORNERS := tt ss_cold ss_hot ff_hot
+
+jitter: ctrl digital layout
+	@mkdir -p build/jitter
+	echo $(JITTER_CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I {} sh -c \
+	    'signoff sim signoff/ledra.toml jitter --corner {} --out build/jitter/{} > build/jitter/{}.log 2>&1; head -n 1 build/jitter/{}.log'
+
+# ledra_digital from RTL to routed layout at the slow and fast corners
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) -m ledra.flow

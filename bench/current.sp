@@ -1,15 +1,17 @@
 * Ledra current: mean supply current at full-scale input
 
-* Channel A at 0.45 V, unselected inputs at 0.20 V and 0.35 V. The mean is
-* taken over ten periods, from the fifth rising edge of fout.
+* Channel A at 0.45 V, unselected inputs at 0.20 V and 0.35 V, with the period
+* counter as kit cells, clocked at 20 MHz and running from the start. The mean
+* is taken over ten periods, from the fifth rising edge of fout.
 
 .param code_a = 32
 .param code_b = 32
 .param code_c = 32
 .param t_en   = 0.2u
+.param run0   = 1
 
 .include spice/ledra.spice
-.include bench/drive.spice
+.include bench/drive_macro.spice
 
 vvin_a vin_a_s 0 0.45
 vvin_b vin_b_s 0 0.20

@@ -35,7 +35,7 @@ vsel1  sel1_s  0 0
 
 .control
 set num_threads=1
-save v(xdut.xcore.xosc.c1) v(xdut.xcore.xosc.c2) v(xdut.xcore.xosc.state) v(vref) v(vdd)
+save v(xdut.xcore.xanalog.xosc.c1) v(xdut.xcore.xanalog.xosc.c2) v(xdut.xcore.xanalog.xosc.state) v(vref) v(vdd)
 
 let n_hi = skip_hi + 1
 let n_lo = skip_lo + 1
@@ -50,19 +50,19 @@ let n_lo = skip_lo + 1
 stop when time > $&probe_hi
 tran 1n 1
 let vh = v(vdd)[0]/2
-meas tran tp1_hi when v(xdut.xcore.xosc.c1)=v(vref) rise=1
-meas tran tp2_hi when v(xdut.xcore.xosc.c1)=v(vref) rise=2
+meas tran tp1_hi when v(xdut.xcore.xanalog.xosc.c1)=v(vref) rise=1
+meas tran tp2_hi when v(xdut.xcore.xanalog.xosc.c1)=v(vref) rise=2
 let tstop_hi = t_en + (n_hi + 0.5)*(tp2_hi - tp1_hi)
 if tstop_hi > probe_hi
   delete all
-  save v(xdut.xcore.xosc.c1) v(xdut.xcore.xosc.c2) v(xdut.xcore.xosc.state) v(vref) v(vdd)
+  save v(xdut.xcore.xanalog.xosc.c1) v(xdut.xcore.xanalog.xosc.c2) v(xdut.xcore.xanalog.xosc.state) v(vref) v(vdd)
   stop when time > $&tstop_hi
   resume
 end
-meas tran tc1_hi when v(xdut.xcore.xosc.c1)=v(vref) rise=$&n_hi
-meas tran tq_hi  when v(xdut.xcore.xosc.state)=$&vh rise=1 td=$&tc1_hi
-meas tran tc2_hi when v(xdut.xcore.xosc.c2)=v(vref) rise=$&n_hi
-meas tran tqb_hi when v(xdut.xcore.xosc.state)=$&vh fall=1 td=$&tc2_hi
+meas tran tc1_hi when v(xdut.xcore.xanalog.xosc.c1)=v(vref) rise=$&n_hi
+meas tran tq_hi  when v(xdut.xcore.xanalog.xosc.state)=$&vh rise=1 td=$&tc1_hi
+meas tran tc2_hi when v(xdut.xcore.xanalog.xosc.c2)=v(vref) rise=$&n_hi
+meas tran tqb_hi when v(xdut.xcore.xanalog.xosc.state)=$&vh fall=1 td=$&tc2_hi
 let d1_hi = (tq_hi - tc1_hi)*1e9
 let d2_hi = (tqb_hi - tc2_hi)*1e9
 echo "delay_ns = $&d1_hi"
@@ -72,23 +72,23 @@ echo "delay_ns = $&d2_hi"
 alterparam vin_sel = 0.10
 reset
 delete all
-save v(xdut.xcore.xosc.c1) v(xdut.xcore.xosc.c2) v(xdut.xcore.xosc.state) v(vref) v(vdd)
+save v(xdut.xcore.xanalog.xosc.c1) v(xdut.xcore.xanalog.xosc.c2) v(xdut.xcore.xanalog.xosc.state) v(vref) v(vdd)
 stop when time > $&probe_lo
 tran 1n 1
 let vh = v(vdd)[0]/2
-meas tran tp1_lo when v(xdut.xcore.xosc.c1)=v(vref) rise=1
-meas tran tp2_lo when v(xdut.xcore.xosc.c1)=v(vref) rise=2
+meas tran tp1_lo when v(xdut.xcore.xanalog.xosc.c1)=v(vref) rise=1
+meas tran tp2_lo when v(xdut.xcore.xanalog.xosc.c1)=v(vref) rise=2
 let tstop_lo = t_en + (n_lo + 0.5)*(tp2_lo - tp1_lo)
 if tstop_lo > probe_lo
   delete all
-  save v(xdut.xcore.xosc.c1) v(xdut.xcore.xosc.c2) v(xdut.xcore.xosc.state) v(vref) v(vdd)
+  save v(xdut.xcore.xanalog.xosc.c1) v(xdut.xcore.xanalog.xosc.c2) v(xdut.xcore.xanalog.xosc.state) v(vref) v(vdd)
   stop when time > $&tstop_lo
   resume
 end
-meas tran tc1_lo when v(xdut.xcore.xosc.c1)=v(vref) rise=$&n_lo
-meas tran tq_lo  when v(xdut.xcore.xosc.state)=$&vh rise=1 td=$&tc1_lo
-meas tran tc2_lo when v(xdut.xcore.xosc.c2)=v(vref) rise=$&n_lo
-meas tran tqb_lo when v(xdut.xcore.xosc.state)=$&vh fall=1 td=$&tc2_lo
+meas tran tc1_lo when v(xdut.xcore.xanalog.xosc.c1)=v(vref) rise=$&n_lo
+meas tran tq_lo  when v(xdut.xcore.xanalog.xosc.state)=$&vh rise=1 td=$&tc1_lo
+meas tran tc2_lo when v(xdut.xcore.xanalog.xosc.c2)=v(vref) rise=$&n_lo
+meas tran tqb_lo when v(xdut.xcore.xanalog.xosc.state)=$&vh fall=1 td=$&tc2_lo
 let d1_lo = (tq_lo - tc1_lo)*1e9
 let d2_lo = (tqb_lo - tc2_lo)*1e9
 echo "delay_ns = $&d1_lo"

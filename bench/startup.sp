@@ -23,7 +23,7 @@ vsel0  sel0_s  0 0
 vsel1  sel1_s  0 0
 
 * held capacitors sit at zero in reset, so a zero preset changes nothing
-.ic v(xdut.xcore.xosc.c1)={preset} v(xdut.xcore.xosc.c2)={preset}
+.ic v(xdut.xcore.xanalog.xosc.c1)={preset} v(xdut.xcore.xanalog.xosc.c2)={preset}
 
 * ------------------------------------------------------------------------------
 * Windows, in periods of the corner's own frequency

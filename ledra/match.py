@@ -11,12 +11,10 @@ import numpy as np
 
 from ledra.measure import crossings
 from ledra.ngshared import Session, SimulationError
+from ledra.trim import (CHANNELS, FULL_INPUT, LOW_INPUT, MID_CODE, SimulatorBackend, TrimError, gain, select,
+                        trim_channel)
 
-CHANNELS = "abc"
 BITS = 6
-MID_CODE = 32
-LOW_INPUT = 0.10
-FULL_INPUT = 0.45
 MATCH_INPUT = 0.30
 # A trial measures the first whole period after a code change. The trim
 # settling run (make trim-settle, extracted core, trtol=1) found that period
@@ -31,23 +29,6 @@ STEP = "2n"
 
 # unselected inputs, chosen unequal to each other and to every selected level
 IDLE_LEVELS = {LOW_INPUT: (0.25, 0.40), FULL_INPUT: (0.20, 0.35), MATCH_INPUT: (0.15, 0.40)}
-
-
-def binary_search(measure, target, bits=BITS):
-    """Code whose frequency is nearest target, MSB first, then the final
-    code's two neighbours. A higher code gives a higher frequency."""
-    code = 0
-    tried = {}
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        tried[trial] = measure(trial)
-        if tried[trial] <= target:
-            code = trial
-    for candidate in (code - 1, code, code + 1):
-        if 0 <= candidate < (1 << bits) and candidate not in tried:
-            tried[candidate] = measure(candidate)
-    near = [c for c in (code - 1, code, code + 1) if c in tried]
-    return min(near, key=lambda c: (abs(tried[c] - target), c))
 
 
 def spread_pct(freqs, full_scale):
@@ -120,12 +101,6 @@ def netlist(header, cells, root, vdd):
     return lines
 
 
-def select(session, channel, vdd):
-    index = CHANNELS.index(channel)
-    session.command(f"alter vsel0 dc={vdd if index & 1 else 0}")
-    session.command(f"alter vsel1 dc={vdd if index & 2 else 0}")
-
-
 def parse_codes(text):
     """Held trim codes as 'a,b,c', each 0 to 63."""
     if not re.fullmatch(r"\d+,\d+,\d+", text or ""):
@@ -191,42 +166,18 @@ def main(argv=None):
     if options.codes_file:
         options.codes = codes_for_seed(options.codes_file, seed)
 
+    backend = Trials(session, vdd, ChannelRun, options.step,
+                     (INPUT_SETTLE, TRIAL_SETTLE, TRIAL_MEASURE, FINAL_SETTLE, FINAL_MEASURE))
     trimmed, untrimmed, codes = {}, {}, {}
-    full_scale = target = None
+    slope, full_scale = gain(backend)
+    target = slope * LOW_INPUT
     for channel in CHANNELS:
-        # reset puts the circuit back at time zero, so the new transient's
-        # breakpoints are not taken as lying in the past
-        session.command("destroy all")
-        session.command("reset")
-        select(session, channel, vdd)
-        run = ChannelRun(session, channel, vdd, period_guess=1.0 / (3.3e6 * LOW_INPUT), step=options.step)
-        run.set_code(MID_CODE)
-        if channel == "a":
-            run.set_input(FULL_INPUT)
-            run.period = 1.0 / (3.3e6 * FULL_INPUT)
-            full_scale = run.frequency(FINAL_SETTLE, FINAL_MEASURE)
-            run.set_input(LOW_INPUT)
-            low = run.frequency(INPUT_SETTLE, TRIAL_MEASURE)
-            target = (full_scale - low) / (FULL_INPUT - LOW_INPUT) * LOW_INPUT
-        run.set_input(MATCH_INPUT)
-        untrimmed[channel] = run.frequency(FINAL_SETTLE, FINAL_MEASURE)
-
-        run.set_input(LOW_INPUT)
-        settle = [INPUT_SETTLE]
-
-        def trial(code):
-            run.set_code(code)
-            value = run.frequency(settle.pop() if settle else TRIAL_SETTLE, TRIAL_MEASURE)
-            print(f"# channel {channel}: code {code:2d}, f(0.10 V) {value / 1e6:.5f} MHz")
-            return value
-
+        untrimmed[channel] = backend.measure(channel, MATCH_INPUT, MID_CODE, precise=True)
         if options.codes:
             codes[channel] = options.codes[channel]
         else:
-            codes[channel] = binary_search(trial, target)
-        run.set_code(codes[channel])
-        run.set_input(MATCH_INPUT)
-        trimmed[channel] = run.frequency(FINAL_SETTLE, FINAL_MEASURE)
+            codes[channel] = trim_channel(backend, channel, target)
+        trimmed[channel] = backend.measure(channel, MATCH_INPUT, codes[channel], precise=True)
 
     for channel in CHANNELS:
         print(f"# channel {channel}: code {codes[channel]}, f(0.3 V) {untrimmed[channel] / 1e6:.5f} MHz "
@@ -241,9 +192,19 @@ def main(argv=None):
     print(f"untrimmed_pct = {spread_pct(untrimmed.values(), full_scale):.4f}")
 
 
+class Trials(SimulatorBackend):
+    """The simulator back end, printing each trial of the search."""
+
+    def measure(self, channel, level, code, precise=False):
+        value = super().measure(channel, level, code, precise)
+        if level == LOW_INPUT and not precise:
+            print(f"# channel {channel}: code {code:2d}, f(0.10 V) {value / 1e6:.5f} MHz")
+        return value
+
+
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, KeyError, ValueError, OSError) as error:
+    except (SimulationError, TrimError, KeyError, ValueError, OSError) as error:
         print(f"match: {error}", file=sys.stderr)
         sys.exit(1)

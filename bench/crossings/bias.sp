@@ -52,15 +52,15 @@ cload    fout 0 50f
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.xcore.vbc) v(xdut.xcore.vbcmp) v(xdut.xcore.vbdac)
+save v(vdd) v(xdut.xcore.xanalog.vbp) v(xdut.xcore.xanalog.vbn) v(xdut.xcore.xanalog.vbc) v(xdut.xcore.xanalog.vbcmp) v(xdut.xcore.xanalog.vbdac)
 tran 2n $&t_stop
 
 * PMOS lines are judged from vdd, NMOS lines from vss
-let line_vbp   = v(vdd) - v(xdut.xcore.vbp)
-let line_vbc   = v(vdd) - v(xdut.xcore.vbc)
-let line_vbcmp = v(vdd) - v(xdut.xcore.vbcmp)
-let line_vbn   = v(xdut.xcore.vbn)
-let line_vbdac = v(xdut.xcore.vbdac)
+let line_vbp   = v(vdd) - v(xdut.xcore.xanalog.vbp)
+let line_vbc   = v(vdd) - v(xdut.xcore.xanalog.vbc)
+let line_vbcmp = v(vdd) - v(xdut.xcore.xanalog.vbcmp)
+let line_vbn   = v(xdut.xcore.xanalog.vbn)
+let line_vbdac = v(xdut.xcore.xanalog.vbdac)
 
 foreach line vbp vbn vbc vbcmp vbdac
   meas tran final_$line avg line_$line from=$&t_final to=$&t_stop
