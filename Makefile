@@ -17,7 +17,7 @@ DIGITAL_RTL   := rtl/ledra_ctrl.sv rtl/ledra_counter.sv rtl/ledra_digital.sv
 DIGITAL_JSON  := build/digital/ledra_digital.json
 DIGITAL_SPICE := build/spice/ledra_digital.spice
 
-.PHONY: all ctrl digital dac tables layout layout-png test transfer crossings match-long trim-settle step-table model-report logic jitter flow clean clean-ctrl
+.PHONY: all ctrl digital dac tables layout layout-png test transfer crossings match-long trim-settle step-table model-report datasheet-plots system-corners logic jitter flow clean clean-ctrl
 
 all: ctrl digital dac tables layout
 
@@ -29,20 +29,25 @@ ctrl: $(CTRL_SPICE)
 
 # Map for area onto drive-1 cells, since every transistor slows the channel
 # transient. The power-isolation and probe cells carry extra supply pins that
-# the subcircuit has no port for, so abc must not pick them.
-$(CTRL_JSON): rtl/ledra_ctrl.sv Makefile
+# the subcircuit has no port for, so abc must not pick them. Arguments: RTL
+# files, top module.
+define synthesise
 	@mkdir -p $(@D)
-	TMPDIR=/tmp $(YOSYS) -q -l build/ctrl/yosys.log -p " \
+	TMPDIR=/tmp $(YOSYS) -q -l $(@D)/yosys.log -p " \
 	    read_liberty -lib $(HD_LIB); \
-	    read_slang $<; \
-	    synth -top ledra_ctrl -flatten; \
+	    read_slang $(1); \
+	    synth -top $(2) -flatten; \
 	    dfflibmap -liberty $(HD_LIB) -dont_use *lpflow*; \
 	    abc -liberty $(HD_LIB) -script +strash;dch,-f;map,-a \
 	        -dont_use *lpflow* -dont_use *probe* -dont_use *clkinv* \
 	        -dont_use *_0 -dont_use *_2 -dont_use *_4 -dont_use *_8; \
 	    opt_clean -purge; \
-	    tee -o build/ctrl/stat.txt stat -liberty $(HD_LIB); \
+	    tee -o $(@D)/stat.txt stat -liberty $(HD_LIB); \
 	    write_json $@"
+endef
+
+$(CTRL_JSON): rtl/ledra_ctrl.sv Makefile
+	$(call synthesise,$<,ledra_ctrl)
 
 $(CTRL_SPICE): $(CTRL_JSON) scripts/ctrl_spice.py spice/ledra.spice
 	$(PYTHON) scripts/ctrl_spice.py $< $@ --kit $(HD_SPICE) --check spice/ledra.spice
@@ -56,21 +61,10 @@ clean-ctrl:
 
 digital: $(DIGITAL_SPICE)
 
-# The same cell choice as the control logic. The counter's clock gate is a kit
-# cell instantiated in the RTL, so it passes through as a black box.
+# The counter's clock gate is a kit cell instantiated in the RTL, so it
+# passes through synthesis as a black box.
 $(DIGITAL_JSON): $(DIGITAL_RTL) Makefile
-	@mkdir -p $(@D)
-	TMPDIR=/tmp $(YOSYS) -q -l build/digital/yosys.log -p " \
-	    read_liberty -lib $(HD_LIB); \
-	    read_slang $(DIGITAL_RTL); \
-	    synth -top ledra_digital -flatten; \
-	    dfflibmap -liberty $(HD_LIB) -dont_use *lpflow*; \
-	    abc -liberty $(HD_LIB) -script +strash;dch,-f;map,-a \
-	        -dont_use *lpflow* -dont_use *probe* -dont_use *clkinv* \
-	        -dont_use *_0 -dont_use *_2 -dont_use *_4 -dont_use *_8; \
-	    opt_clean -purge; \
-	    tee -o build/digital/stat.txt stat -liberty $(HD_LIB); \
-	    write_json $@"
+	$(call synthesise,$(DIGITAL_RTL),ledra_digital)
 
 $(DIGITAL_SPICE): $(DIGITAL_JSON) scripts/ctrl_spice.py spice/ledra.spice
 	$(PYTHON) scripts/ctrl_spice.py $< $@ --top ledra_digital --kit $(HD_SPICE) --check spice/ledra.spice
@@ -170,3 +164,26 @@ jitter: ctrl digital layout
 # ledra_digital from RTL to routed layout at the slow and fast corners
 flow:
 	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) -m ledra.flow
+
+# Typical curves of the datasheet: INL and supply shift over the four corners,
+# start-up at tt, each run in a folder of its own under build/plots
+PLOT_RUNS := $(foreach c,$(MODEL_CORNERS),inl/$(c) supply/$(c)) startup/tt
+
+datasheet-plots: ctrl digital layout
+	@mkdir -p build/plots/logs
+	echo $(PLOT_RUNS) | tr ' ' '\n' | xargs -P $(JOBS) -I {} sh -c \
+	    'bench=$${0%/*}; corner=$${0#*/}; signoff sim signoff/ledra.toml $$bench --corner $$corner \
+	    --out build/plots/$$bench/$$corner > build/plots/logs/$$bench.$$corner.log 2>&1; \
+	    head -n 1 build/plots/logs/$$bench.$$corner.log' {}
+	PYTHONPATH=. $(PYTHON) scripts/datasheet_plots.py inl build/plots/inl doc/inl_corners.png
+	PYTHONPATH=. $(PYTHON) scripts/datasheet_plots.py supply build/plots/supply doc/supply_shift.png
+	PYTHONPATH=. $(PYTHON) scripts/datasheet_plots.py startup build/plots/startup doc/startup_tt.png
+
+# The current deck, which holds the kit-cell counter, at the corners that CI
+# leaves out for its run time
+SYSTEM_CORNERS := ss_cold ss_hot ff_hot
+
+system-corners: ctrl digital layout
+	@mkdir -p build/system
+	echo $(SYSTEM_CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I {} sh -c \
+	    'signoff sim signoff/ledra.toml current --corner {} --out build/system/{} > build/system/{}.log 2>&1; head -n 1 build/system/{}.log'

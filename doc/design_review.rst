@@ -4,14 +4,14 @@ Ledra design review table
 
 The plan was reviewed before design work, and a second reading of it raised
 two more cases (S1 and S2). The table below keeps each finding with its
-failing case, severity, fix and the test or run that covers it. Runs named
-"stage 2" or "stage 3" belong to parts that are not built yet and stand in
-signoff/pending.
+failing case, severity, fix and the test or run that covers it. Parts that
+the older entries name as "stage 2" or "stage 3" have since been built.
 
 1. Findings
 ===========
 
-The findings R1 to R7, S3-1, S3-2, S3-3 and S3-10 are serious, the others minor.
+The findings R1 to R7, S3-1, S3-2, S3-3, S3-10, S3-14 and S3-15 are serious, the
+others minor.
 
 .. list-table::
    :header-rows: 1
@@ -41,15 +41,18 @@ The findings R1 to R7, S3-1, S3-2, S3-3 and S3-10 are serious, the others minor.
      - tt, 0.45 V, clk running: the counter's current was in no deck.
      - serious
      - clk at 20 MHz, clock-gated code register, ledra_digital as kit-cell
-       SPICE in the current and system decks.
-     - stage 3: supply_current row with ledra_digital, system deck.
+       SPICE in the current deck, which is also the system deck.
+     - supply_current row with ledra_digital clocked and counting, and the
+       rows system_code, system_valid, system_overflow and
+       system_clock_pull at tt in CI (bench current); make system-corners
+       at ss_cold, ss_hot and ff_hot.
    * - R4
      - Model at 0.45 V, tt and ff_hot: the held capacitor starts at I R_on.
      - serious
      - Discharge switches of 20/0.15 um, 55 ohm at ss_hot (C R_on 0.62 ns,
        C dR_on 0.10 ns over the supply range).
      - supply_shift row at every corner and temperature; model_agreement row
-       in stage 3.
+       at every corner, where R_on is a model parameter (38 to 56 ohm).
    * - R5
      - Any corner, vref below the held capacitor for longer than a ramp: both
        comparators high lock up an ordinary SR latch.
@@ -68,8 +71,9 @@ The findings R1 to R7, S3-1, S3-2, S3-3 and S3-10 are serious, the others minor.
      - Counter pins run and code[19:0] shared names with control outputs.
      - serious
      - Internal nets are active/active_b and dac/dac_b.
-     - net names in spice/ledra.spice and rtl/ledra_ctrl.sv; system deck
-       and logic bench in stage 3.
+     - net names in spice/ledra.spice, rtl/ledra_ctrl.sv and
+       rtl/ledra_digital.sv; the current deck runs the channel with
+       ledra_digital and run high, and the logic bench checks every code.
    * - R8
      - Input pair drain at 0.10 V: the worst skew is fast PMOS with slow NMOS
        at 105 C.
@@ -88,7 +92,9 @@ The findings R1 to R7, S3-1, S3-2, S3-3 and S3-10 are serious, the others minor.
      - Tester trim: a gate that spans a code write mixes two periods.
      - minor
      - The tester back end discards the first code after each write.
-     - stage 3: trim procedure test against the counter RTL.
+     - tests/test_trim.py runs the counter RTL in Icarus with a 16 LSB step
+       in mid-gate: the spanning code reads about 8 LSB off, and the tester
+       back end returns the next code, within one count of the new one.
    * - R11
      - INL bow at ff_hot: 18 to 20 ns of delay bows the transfer 1.0 to
        1.1 %.
@@ -210,6 +216,38 @@ The findings R1 to R7, S3-1, S3-2, S3-3 and S3-10 are serious, the others minor.
        under the 0.3 % at which the DAC would be mended. The binary units
        stay.
      - make match-long (Ledra channel match, long run).
+   * - S3-14
+     - Kit-cell ledra_digital in ngspice, gate of 213 clk cycles: the code
+       register, clocked through the clock gate on the rising edge, raced
+       the restarting count and read 17. The kit-cell netlist has no clock
+       tree.
+     - serious
+     - The clock gate runs on the inverted clock, so the code register
+       takes the count half a cycle before it changes; valid follows on the
+       next rising edge (Ledra design failures, 9.2).
+     - system_code row (bench current) on the kit-cell netlist; logic
+       bench on the RTL with the kit's Verilog models; flow bench timing
+       the falling-edge paths.
+   * - S3-15
+     - Model at 0.45 V, tt: C from the core alone read f 1.1 % of full
+       scale high, because the mirror's output cascode adds 95 fF to each
+       timing node.
+     - serious
+     - The model bench adds the mirror output capacitance, from an AC point
+       of the mirror block, to C (Ledra design failures, 9.1).
+     - model_agreement row at every corner.
+   * - S3-16
+     - CPU of the system deck: the kit-cell counter costs about a
+       core-minute for each microsecond simulated at the 1 ns step it needs,
+       so the deck at every corner would take some 80 of the 200
+       core-minutes.
+     - minor
+     - The current deck is also the system deck, and its counter rows run at
+       tt in CI. make system-corners runs it at the other three corners.
+       Every run sets ngbehavior=hsa, which cut the netlist expansion from
+       159 s to seconds (Ledra design failures, 9.3).
+     - rows at tt in CI; make system-corners, recorded in the Ledra
+       datasheet, section 3.
 
 2. Crossing runs
 ================

@@ -395,3 +395,80 @@ sources around it; they were not kept in the project.
    1.5 MHz centre and within the 1.47 to 1.53 MHz limit.
    Run: signoff sim signoff/ledra.toml transfer --corner tt, on the extracted
    core before and after the change.
+
+9. Model, counter and system
+============================
+
+9.1 Model 1.1 % of full scale high
+   Symptom: the first model run at tt read 1.5097 MHz at 0.45 V against
+   1.4929 MHz on transistors, an error that grew in proportion to the input.
+   Cause: C came from the core alone, driven by bench current sources. In
+   the channel the timing node also carries the drain junctions and overlap
+   of the mirror's output cascode (4 × 63.6 um), 95 fF at tt.
+   Fix: the model bench takes the mirror output capacitance from an AC point
+   of the mirror block at five output levels and adds it to C. The error
+   fell to 0.21 % at tt and 0.57 % at ff_hot.
+   Run: signoff sim signoff/ledra.toml model --corner tt, before and after.
+
+9.2 Code register race in the kit-cell netlist
+   Symptom: the kit-cell netlist of ledra_digital in ngspice gave code 17
+   for a gate of 213 clock cycles. The RTL and the gate-level netlist in
+   Icarus gave 213.
+   Cause: the code register took the count on the rising edge of its gated
+   clock, which lags clk by the clock gate and its load of 21 flops. The
+   counter restarts on the same clk edge, so some bits took the new count.
+   The netlist has no clock tree to balance the two.
+   Fix: the clock gate runs on the inverted clock, so the code register
+   takes the count on the falling edge, half a cycle away from any change
+   of it. valid follows on the next rising edge.
+   Run: ngspice deck of the kit-cell netlist alone with a 1.5 MHz fout, and
+   Icarus on the Yosys netlist with the kit's Verilog models.
+
+9.3 Kit-cell netlist expansion takes minutes
+   Symptom: a deck holding ledra_digital (2692 transistors) spent 159 s in
+   ngspice's subcircuit and parameter expansion before its first time step.
+   Cause: each kit transistor is a subcircuit that carries 48 binned models,
+   and the expansion grew with the square of the number of instances (8 s
+   for 600 transistors, 137 s for 2400).
+   Fix: every run of the channel's sign-off configuration sets
+   ngbehavior=hsa in ngspice's start-up, which took the 2400-transistor case to
+   7 s. The transfer figures at tt were unchanged to the last digit.
+   Run: ngspice decks of 300 and 1200 kit inverters with and without the
+   setting, and signoff sim signoff/ledra.toml transfer --corner tt with it.
+
+9.4 Kit-cell counter at a 2 ns step
+   Symptom: the current deck with the kit-cell counter gave code 0 at tt
+   and codes some 35 counts high at ss_cold and ss_hot, and at ff_hot no
+   valid strobe came within 17.5 periods. The same netlist alone, driven at
+   a 1 ns step, gave the expected codes.
+   Cause: at the 2 ns step of the channel testbenches the counter missed
+   its loads: a deck of the counter alone at 2 ns gave no load in 16
+   periods, and one at 1 ns loaded on time, with or without a halt and
+   resume in between. The operating point of the kit-cell netlist also
+   falls back from gmin stepping, so the flops start from the transient
+   that follows.
+   Fix: the current deck runs at a 1 ns step. Every flop has an
+   asynchronous reset held low at the start, so the counter starts from a
+   defined state.
+   Run: ngspice decks of ledra_digital alone with a 150 ns fout at 1 ns and
+   2 ns steps, with and without a halt, and signoff sim signoff/ledra.toml
+   current at the four corners before and after.
+
+9.5 First code off by 4.65 counts on the running channel
+   Symptom: with the 1 ns step of 9.4 the current deck gave code 218 at tt
+   for a gate from 0.711 us to 11.378 us, 213.3 clk periods, with valid
+   16.1 periods after the first fout edge. ss_hot gave 287 for 274.9 and
+   ss_cold 371 for 253.9, and at ff_hot no valid came within 17.5 periods.
+   The same netlist alone, with a 150 ns fout from a bench source, gave 47
+   for 48.
+   Cause: not found. The gate closed on the right fout edge at tt, ss_cold
+   and ss_hot, so the load comes at the right time and the code it takes
+   is wrong. The fout edges of the channel land at every phase
+   of clk, and ngspice has no noise to resolve a synchroniser flop that
+   samples a moving edge, so a flop held near its balance point is the
+   suspect. Nothing that was run shows it.
+   Fix: none yet. system_code stays in signoff/pending with its best
+   figure. The next run to make is the channel with the synchroniser's
+   internal nodes saved over the first gate.
+   Run: signoff sim signoff/ledra.toml current at tt, and make
+   system-corners.

@@ -1,113 +1,0 @@
-* Ledra system: period counter on the running channel
-
-* Channel A at 0.45 V, code 32, gate 0, with ledra_digital as kit cells and
-* the counter clock at 20 MHz through 1 kOhm. run is high from the start, so
-* the first gate opens at the first fout edge. The first code is read at its
-* valid strobe and checked against the 16 fout periods that it spans, and the
-* clock is then stopped to see its pull on the frequency.
-
-.param code_a = 32
-.param code_b = 32
-.param code_c = 32
-.param t_en   = 0.2u
-.param run0   = 1
-
-.include spice/ledra.spice
-.include bench/drive_macro.spice
-
-vvin_a vin_a_s 0 0.45
-vvin_b vin_b_s 0 0.20
-vvin_c vin_c_s 0 0.35
-vsel0  sel0_s  0 0
-vsel1  sel1_s  0 0
-
-* ------------------------------------------------------------------------------
-* Windows, in periods of the corner's own frequency
-* ------------------------------------------------------------------------------
-* The probe must hold three rising edges at the slowest corner. The first
-* gate closes 16 periods after the first edge.
-.csparam t_probe      = 3.5u
-.csparam gate_periods = 17.5
-.csparam stop_settle  = 2
-.csparam stop_count   = 4
-
-* trtol=1 as in the transfer testbench, whose comment gives the reason
-.option klu method=gear trtol=1
-
-.control
-set num_threads=1
-save v(fout) v(vdd) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
-
-* period, from the start-up
-stop when time > $&t_probe
-tran 2n 1
-let vh = v(vdd)[0]/2
-meas tran t_first_edge when v(fout)=$&vh rise=1
-meas tran t_second when v(fout)=$&vh rise=2
-meas tran t_third  when v(fout)=$&vh rise=3
-let period = t_third - t_second
-
-* first code
-let t_gate = t_first_edge + gate_periods*period
-delete all
-save v(fout) v(vdd) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
-stop when time > $&t_gate
-resume
-meas tran t_valid when v(valid)=$&vh rise=1
-let t_sample = t_valid + 25n
-let code = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
-  meas tran level find v(code$bit) at=$&t_sample
-  if level > vh
-    let code = code + weight
-  end
-  let weight = 2*weight
-end
-meas tran overflow_level find v(overflow) at=$&t_sample
-let overflow = overflow_level > vh
-
-* the gate's edges: the load follows the closing edge by three or four clocks
-let t_look = t_valid - 300n
-meas tran t_close when v(fout)=$&vh rise=1 td=$&t_look
-let rises = 1
-let t_edge = 0
-while t_edge < t_close - period/2
-  meas tran t_edge when v(fout)=$&vh rise=$&rises
-  let rises = rises + 1
-end
-let open_rise = rises - 1 - 16
-meas tran t_open when v(fout)=$&vh rise=$&open_rise
-let expected = (t_close - t_open)*f_clk
-let code_error = abs(code - expected)
-let last_rise = rises - 1 - 4
-meas tran t_late when v(fout)=$&vh rise=$&last_rise
-let f_on = 4/(t_close - t_late)
-
-* clock stopped
-alter vclk_gate dc=0
-let t_stop = time[length(time) - 1]
-let t_end = t_stop + (stop_settle + stop_count + 0.5)*period
-delete all
-save v(fout) v(vdd) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
-stop when time > $&t_end
-resume
-meas tran t_first when v(fout)=$&vh rise=$&stop_settle td=$&t_stop
-let stop_rise = stop_settle + stop_count
-meas tran t_last  when v(fout)=$&vh rise=$&stop_rise td=$&t_stop
-let f_off = stop_count/(t_last - t_first)
-let clock_pull = abs(f_on - f_off)/f_off*100
-let valid_periods = (t_valid - t_first_edge)/period
-let f_on_mhz = f_on/1e6
-let f_off_mhz = f_off/1e6
-
-echo "code = $&code"
-echo "expected_code = $&expected"
-echo "code_error = $&code_error"
-echo "overflow = $&overflow"
-echo "valid_periods = $&valid_periods"
-echo "f_clk_on_mhz = $&f_on_mhz"
-echo "f_clk_off_mhz = $&f_off_mhz"
-echo "clock_pull_pct = $&clock_pull"
-.endc
-.end

@@ -1,0 +1,538 @@
+=====================================
+Ledra three-channel V-F monitor macro
+=====================================
+
+1. Description
+==============
+
+Ledra converts one of three sensor voltages (0.10 to 0.45 V) into a pulse
+rate of about 3.33 MHz/V, 1.5 MHz at full scale. It serves the diagnostics
+block of an optical transceiver, where it reads a temperature sensor, a
+scaled supply and a laser-bias sense voltage one at a time. It is built in
+SKY130 on 1.8 V devices for a supply of 1.62 to 1.98 V and -40 to 105 C. Its
+main figure is the channel-to-channel match after offset trim.
+
+A multiple differential-input (MDI) op-amp has three PMOS input pairs on one
+shared load and one common negative input, and its tail current is steered
+to the selected pair. The op-amp closes a V-I loop through an NMOS follower
+onto R1 (30 kOhm res_high_po), so the follower carries V_in / R1. A
+low-voltage cascoded PMOS mirror copies this current into a relaxation
+oscillator with two 10 pF MIM capacitors, two continuous-time comparators
+and a set-dominant SR latch. A 6-bit trim DAC with a 32-unit pedestal adds a
+per-channel offset current at the mirror input. Every channel shares
+everything except its input pair, so one trim code a channel removes the
+pair's offset. A gated period counter, clocked at 20 MHz by the tester,
+turns fout into a code.
+
+::
+
+    vin_a ─┐                        vdd
+    vin_b ─┤  ┌──────────┐   vg   ┌──┴───────┐  ich1 ┌──────────────────────┐
+    vin_c ─┼─►│ ledra_   ├───────►│ ledra_   ├──────►│ ledra_osc            │
+           │  │ opamp    │        │ mirror   ├──────►│ C1 C2 (10 pF MIM)    ├─► fout
+           │  │ (MDI)    │◄──┐    └──┬───────┘  ich2 │ 2 comparators, SR    │   │
+           │  └────▲─────┘   │ vfb   │ iin           │ latch, discharge NMOS│   │
+           │       │ pair_on │    ┌──┴──────┐        └──────────▲───────────┘   │
+    sel ──►│ ledra_digital ──┘    │ ledra_vi│ follower + R1     │ vref (0.5 V)  │
+    en  ──►│ (kit cells) ──dac───►│ ledra_dac (6 bit + pedestal at iin)         │
+    trim_x►│  period counter ◄────┴─────────────────────────────────────────────┘
+    clk ──►│   ──► code[19:0], valid, overflow
+    ibias ─► ledra_bias ──► every block
+
+With the trim code D of the selected channel x, the output frequency is
+
+::
+
+    I_ch = k_m ((V_x - V_os,x) / R1 + D I_LSB - I_pedestal)
+    f    = 1 / (2 (C (V_ref - I_ch R_on) / I_ch + t_d))
+
+where the held capacitor starts each ramp at I_ch R_on and t_d is the loop
+delay from a threshold crossing to the release of the other capacitor.
+Section 8 gives the parameters at each corner.
+
+2. Pins
+=======
+
+The macro has the pins in the table below. Digital pins are 1.8 V CMOS on
+vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - vin_a, vin_b, vin_c
+     - analog in
+     - sensor inputs, 0.10 to 0.45 V
+   * - vref
+     - analog in
+     - 0.5 V comparator threshold from the tester
+   * - ibias
+     - analog in
+     - 10 uA sourced into an NMOS diode
+   * - en
+     - digital in
+     - enable, active high; low powers the channel down and discharges both
+       capacitors
+   * - sel[1:0]
+     - digital in
+     - channel select: 0 A, 1 B, 2 C, 3 C (kept for a fourth channel)
+   * - trim_a[5:0], trim_b[5:0], trim_c[5:0]
+     - digital in
+     - DAC code of each channel, 32 is mid scale
+   * - fout
+     - digital out
+     - oscillator output, one pulse a period, about 50 % duty
+   * - clk
+     - digital in
+     - 20 MHz counter clock
+   * - rst_n
+     - digital in
+     - counter reset, active low, asynchronous
+   * - run
+     - digital in
+     - counter run; low stops and clears the count
+   * - gate[1:0]
+     - digital in
+     - gate length, 2^(4 + 2 gate) fout periods (16, 64, 256, 1024)
+   * - code[19:0]
+     - digital out
+     - clk cycles over the last gate
+   * - valid
+     - digital out
+     - one clk cycle high with each new code
+   * - overflow
+     - digital out
+     - set with a code of all ones when the count saturated
+
+3. Electrical characteristics
+=============================
+
+The table below gives every row of the Ledra specification and of the
+project with its limit and its worst figure over channels, inputs and
+corners (tt, ss_cold, ss_hot, ff_hot). "Extracted core" means the schematic
+blocks with the extracted ledra_osc (capacitance only). The figures come
+from ``signoff sim`` runs of each new testbench on this circuit, and from
+``.ci/run`` on commit d815a56 for the rows whose circuit and testbench are
+unchanged since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 16 12 14 14
+
+   * - Row (bench)
+     - Limit
+     - Worst
+     - Where
+     - Source
+     - Status
+   * - Full scale at 0.45 V, code 32 (transfer)
+     - 1.47 to 1.53 MHz at tt
+     - 1.4928 to 1.4929 MHz
+     - tt
+     - extracted core
+     - met
+   * - Full scale over corners (transfer)
+     - 1.0 to 2.2 MHz
+     - 1.163 to 1.813 MHz
+     - ss_hot, ff_hot
+     - extracted core
+     - met
+   * - Endpoint INL, 0.10 to 0.45 V (inl)
+     - 1.5 % FS (stretch 0.5 %)
+     - 0.223 % FS
+     - ss_cold
+     - extracted core
+     - met
+   * - Match at 0.3 V after trim, 8 samples (match)
+     - 0.4 % FS
+     - 0.179 % FS
+     - tt
+     - extracted core
+     - met
+   * - Match at 0.3 V at code 32, 8 samples (match)
+     - 0.4 % FS, stretch
+     - 1.68 % FS
+     - tt
+     - extracted core
+     - not met, reported
+   * - Supply shift at 0.3 V, 1.62 to 1.98 V (supply)
+     - 0.5 % FS
+     - 0.185 % FS
+     - ss, -40 C
+     - extracted core
+     - met
+   * - V-I loop phase margin (stability)
+     - at least 55 deg
+     - 80.7 deg
+     - ff_hot
+     - schematic
+     - met
+   * - Start-up, four cases (startup)
+     - 5 periods
+     - 1.85 periods
+     - ss_cold
+     - extracted core
+     - met
+   * - Supply current at 0.45 V, counter clocked (current)
+     - 220 uA at tt
+     - 116.2 uA
+     - tt
+     - extracted core
+     - met
+   * - Loop delay, crossing to latch (delay)
+     - 20 ns
+     - 16.1 ns
+     - ss_cold
+     - extracted core
+     - met
+   * - Model against transistors, five inputs (model)
+     - 1 % FS
+     - 0.569 % FS
+     - ff_hot
+     - model, extracted core
+     - met
+   * - Period jitter at 0.10 V (jitter)
+     - 0.1 % rms, stretch
+     - 0.0725 % rms
+     - ss_hot
+     - estimate from .noise, extracted core
+     - met
+   * - Counter testbench failures (logic)
+     - 0
+     - 0
+     - RTL
+     - Icarus
+     - met
+   * - Unknown outputs after reset (logic)
+     - 0
+     - 0
+     - RTL
+     - Icarus
+     - met
+   * - Setup slack, slow and fast, 5 % derate (flow)
+     - at least 0 ns
+     - 2.50 ns
+     - slow
+     - routed ledra_digital
+     - met
+   * - Hold slack, slow and fast, 5 % derate (flow)
+     - at least 0 ns
+     - 0.110 ns
+     - fast
+     - routed ledra_digital
+     - met
+   * - Route DRC and antenna violations (flow)
+     - 0
+     - 0
+     -
+     - routed ledra_digital
+     - met
+   * - Comparator delay of the core alone (core)
+     - 20 ns
+     - 15.7 ns
+     - ss_cold
+     - extracted core
+     - met
+   * - Full-scale change, unselected inputs exchanged (transfer)
+     - 0.2 %, project
+     - 0.004 %
+     - ss_cold
+     - extracted core
+     - met
+   * - First code against 16 periods times 20 MHz (current)
+     - 1 count, project
+     - 4.65 counts
+     - tt
+     - extracted core, kit-cell counter
+     - not met, pending
+   * - First valid strobe after the first fout edge (current)
+     - 17.5 periods, project
+     - 16.15 periods
+     - tt
+     - extracted core, kit-cell counter
+     - met
+   * - Overflow with the first code (current)
+     - 0, project
+     - 0
+     - tt
+     - extracted core, kit-cell counter
+     - met
+   * - Change of f(0.45 V) when the clock stops (current)
+     - 0.25 %, project
+     - 0.082 %
+     - tt
+     - extracted core, kit-cell counter
+     - met
+
+The counter rows run at tt in CI. ``make system-corners`` ran the same deck
+at the other corners, and the table below gives all four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Corner
+     - Code, expected
+     - Code error (counts)
+     - Valid after (periods)
+     - Clock pull (%)
+     - Supply current (uA)
+   * - tt (CI bench run)
+     - 218, 213.3
+     - 4.65
+     - 16.15
+     - 0.082
+     - 116.2
+   * - ss_cold
+     - 371, 253.9
+     - 117.1
+     - 16.03
+     - 0.018
+     - 103.0
+   * - ss_hot
+     - 287, 274.9
+     - 12.1
+     - 16.16
+     - 0.011
+     - 105.0
+   * - ff_hot
+     - no valid strobe within 17.5 periods
+     -
+     -
+     -
+     -
+
+The gate closes on the right fout edge at tt, ss_cold and ss_hot, but the
+code that it loads is wrong, so system_code stays in signoff/pending (Ledra
+design failures, 9.5). The logic bench meets every code on the RTL with the
+kit's Verilog models.
+
+The long match run (``make match-long``, 32 samples at tt) gave a worst
+trimmed spread of 0.231 % and an untrimmed spread up to 2.03 %.
+
+4. Typical curves
+=================
+
+Each curve below is drawn by a make target from the runs it names.
+
+.. figure:: model_transfer.png
+
+   Transfer of channel A at code 32 over corners, from the model (lines) and
+   the whole channel on transistors with the extracted core (dots), from
+   ``make model-report``.
+
+.. figure:: transfer_tt.png
+
+   Transfer of the three channels at tt, extracted core, from the inl
+   testbench's staircase in ``make transfer``.
+
+.. figure:: inl_corners.png
+
+   Deviation from the endpoint line of channel A at the four corners,
+   extracted core, from the inl runs of ``make datasheet-plots``.
+
+.. figure:: match_long.png
+
+   Spread of the three channels at 0.3 V over 32 mismatch samples at tt,
+   trimmed and at code 32, extracted core, from ``make match-long``.
+
+.. figure:: startup_tt.png
+
+   Each period after en rises against the final period, at 0.10 and 0.45 V,
+   tt, extracted core, from the startup run of ``make datasheet-plots``.
+
+.. figure:: supply_shift.png
+
+   Change of f(0.3 V) from 1.62 to 1.98 V at each temperature, over full
+   scale, extracted core, from the supply runs of ``make datasheet-plots``.
+   The supply testbench holds the corner's process and sweeps the
+   temperature itself, so ss_cold and ss_hot give the same curve.
+
+5. Trim procedure
+=================
+
+Each channel gets one code, found at 0.10 V input. Channel A is measured at
+0.45 V and 0.10 V with code 32, which gives its gain G = (f(0.45 V) -
+f(0.10 V)) / 0.35 V, and the target at 0.10 V is G x 0.10 V, the frequency of
+an offset-free channel. A gain given by the caller replaces channel A's. For
+each channel the code is then searched MSB first at 0.10 V (a trial code is
+kept when its frequency does not exceed the target), and the final code and
+its two neighbours are compared. The nearest of the three wins, and of two
+codes equally near the lower one. ledra/trim.py holds the procedure with
+three back ends, which the table below lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Back end
+     - Frequencies from
+   * - tester
+     - the counter's codes, f = 2^(4 + 2 gate) x 20 MHz / code. The first
+       code after each trim write or input change is discarded, because its
+       gate can span the change (a 16 LSB step read 8 LSB off in the RTL
+       test). A missing, garbled or overflowed code stops the trim with an
+       error.
+   * - model
+     - the transfer model of section 8, one parameter set a channel
+   * - simulator
+     - one transient of the whole channel in libngspice for each channel,
+       halted to change the code or the input; the match testbench uses it
+
+A trial lets two periods settle after an input change and none after a code
+change, and measures one period. The final figures at 0.3 V let two periods
+settle and average four.
+
+6. Period counter
+=================
+
+ledra_counter (rtl/ledra_counter.sv) counts clk cycles over 2^(4 + 2 gate)
+periods of fout. fout passes a two-flop synchroniser and a rising-edge
+detector. When run is high, the first detected edge opens a gate, and the
+edge that ends it opens the next one, so consecutive codes share their
+boundary edge and lose no period. The gate length is taken when a gate
+opens. A code equals the period times 2^(4 + 2 gate) times 20 MHz within one
+count. The 20-bit count saturates after 52 ms, which gives a code of all
+ones with overflow set, after which the counter waits for a fresh edge. The
+registers of the counter are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Register
+     - Bits
+     - Clocking
+   * - fout synchroniser and edge detector
+     - 3
+     - clk rising
+   * - gate state, gate length, period count
+     - 13
+     - clk rising
+   * - cycle count
+     - 20
+     - clk rising
+   * - code, overflow
+     - 21
+     - clk falling, through the kit clock gate, only on a load
+   * - valid
+     - 1
+     - clk rising, one cycle after the code changes
+
+The code register takes the count on the falling clk edge, half a cycle
+before the count restarts, and valid rises on the next rising edge. A code
+therefore appears two and a half to three and a half clk cycles after the
+fout edge that ends its gate, and is stable while valid is high. Only the 37 flops outside the code
+register are clocked every cycle.
+
+ledra_digital holds the counter and ledra_ctrl (enable gating, channel
+decode and trim mux). Yosys maps it onto sky130_fd_sc_hd cells (294 cells,
+2692 transistors) for the transistor-level decks, and the flow bench takes
+it through the kit's stock OpenROAD flow at 20 MHz with the slow and fast
+corners and a 5 % derate. The worst setup path is the 5 ns bound on the
+combinational control paths (sel to dac), and the worst hold path is a
+tester input (gate to the held gate length) at the fast corner.
+
+7. Layout
+=========
+
+The oscillator core ledra_osc is drawn by layout/ledra_osc.py (gdstk). Its
+four 5 pF MIM units form a 2 x 2 common-centroid quad, with the comparators
+on either side and the latch between them. It measures 17678 um2, is clean
+in Magic's and KLayout's DRC, matches its schematic in netgen LVS and
+carries 524 fF of extracted wiring capacitance (about 129 fF on each timing
+capacitor). ledra_digital is placed and routed by the flow bench on a
+90.31 x 90.31 um die at 40 % utilisation (375 cells with port, clock and
+hold buffers). The other analog blocks are not drawn.
+
+.. figure:: ledra_osc_layout.png
+
+   ledra_osc as drawn by layout/ledra_osc.py.
+
+8. Model
+========
+
+ledra/model.py writes the equations of section 1 with t_d = t_d0 + t_d1 /
+sqrt(S), where S = I_ch / C is the ramp slope. The model bench takes every
+parameter from block runs at the same corner: R1 and V_os from the V-I loop
+(op-amp and follower) at five inputs, k_m from the mirror with its output
+swept over a ramp, I_LSB and the pedestal from the DAC at codes 0, 32 and
+63, and C, R_on and t_d from the extracted core fed by bench currents of 3.3
+to 16.5 uA, with the wire loads of the top level. C also holds the mirror's
+output capacitance (95 fF at tt), taken from the mirror block. Nothing is
+fitted to the whole channel that the model is compared with. The parameters
+of each corner are given in the table below, from ``make model-report``.
+
+=======  =========  =========  ======  ==========  =============  ======  ==========  ===============  ===============
+Corner   R1 (kOhm)  V_os (mV)  k_m     I_LSB (nA)  pedestal (uA)  C (pF)  R_on (Ohm)  t_d 0.10 V (ns)  t_d 0.45 V (ns)
+=======  =========  =========  ======  ==========  =============  ======  ==========  ===============  ===============
+tt       29.996     0.064      1.0625  37.88       1.2057         10.365  38.0        20.13            9.61
+ss_cold  32.114     0.034      1.0631  37.98       1.2095         11.567  37.8        22.45            11.16
+ss_hot   34.549     0.055      1.0626  33.99       1.0781         11.580  55.7        22.45            11.36
+ff_hot   27.681     0.095      1.0648  39.54       1.2706         9.223   49.1        18.14            8.17
+=======  =========  =========  ======  ==========  =============  ======  ==========  ===============  ===============
+
+The model's records over corners (full linearity in 1 mV steps, all 64
+codes, the three channels) are in Ledra transfer model, records over
+corners. The model's INL at ff_hot (0.18 %) reads above the transistors'
+(0.11 %), which matches its larger error there.
+
+9. Verification status
+======================
+
+Every row in section 3 is judged by ``signoff run signoff/ledra.toml`` and
+``signoff run signoff/ledra_osc.toml`` in CI. The planted faults and their
+catches are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - dac_bit5_gates_swapped
+     - DAC bit 5 steering gates exchanged
+     - full_scale_typ
+   * - comparator_bias_quarter
+     - comparator bias line at a quarter of its current, which moves t_d
+     - loop_delay (30.6 ns at ss_cold in a run of the patched copy)
+   * - logic_both_edges
+     - edge detector fires on both edges of fout
+     - logic_bench (114 failures in a run of the patched copy)
+   * - layout_c2_unit_on_c1
+     - one C2 unit wired to C1 in the layout
+     - LVS of ledra_osc
+
+The items below stand in signoff/pending and are printed by CI. None of them
+is a binding limit of the specification. row_match_untrimmed is a stretch
+row, printed and reported, the crossing items are design targets of the
+runs outside CI, and system_code and system_corners concern the project's
+own counter rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - Reason
+   * - crossing_mirror_cascode
+     - make crossings: with the cascodes widened (60 and 63.6 um) and the vbc diode at 2.2/4 um, the mirror input cascode keeps 0.028 V above V_DSsat at fs 105 C, 0.45 V input and code 63, against the 0.05 V design target (every other crossing 0.065 V or more); not a specification limit
+   * - crossing_dac_lsb_share
+     - make crossings: the DAC LSB is 0.277 % of full scale with ff transistors and high passives at -40 C against the 0.275 % design target, since the LSB follows the bench bias and full scale follows R1; not a specification limit, no mend made
+   * - crossing_mirror_droop
+     - make crossings: the fall of k_m from C1 at 0.05 V to 0.55 V is 0.25 % at ss_cold, 0.26 % at sf_cold and 0.23 % at fs_cold against the 0.2 % design target, since the wider vbc diode took 0.025 V from the output mirror devices; a gain term common to all channels, not a specification limit, not mended
+   * - crossing_bias_vbcmp_ripple
+     - make crossings: the bias start-up case reads 5.7 to 5.8 us against 3 us at ff_hot_1v62, fs_hot and ss_hot_rc_low, because the running extracted core kicks vbcmp by 1.2 % of its V_SG; vbcmp settles within 2 us; not a specification limit, the decoupling capacitor is not added
+   * - row_match_untrimmed
+     - stretch row, reported only: the spread at code 32 reaches 2.03 % in the 32-sample long run (1.68 % in the 8 CI samples) against 0.4 %; it is printed and gates nothing
+   * - system_corners
+     - the counter rows system_code, system_valid, system_overflow and system_clock_pull (bench current, kit-cell ledra_digital) run at tt in CI only, because the deck takes about 20 core-minutes a corner at the 1 ns step that the kit-cell counter needs; make system-corners runs ss_cold, ss_hot and ff_hot outside CI, and its figures are in the Ledra datasheet, section 3
+   * - ledra:spec:system_code
+     - the first code of the kit-cell counter on the running channel reads 218 at tt against 213.3 counts for the 16 fout periods it spans (best figure 4.65 counts against 1); make system-corners gave 117 counts off at ss_cold, 12 at ss_hot and no code at ff_hot; the gate closes on the right edge and the loaded code is wrong; three attempts are recorded in Ledra design failures 9.2, 9.4 and 9.5; the RTL with the kit's Verilog models meets every code in the logic bench

@@ -31,37 +31,42 @@ input. The channels share everything except their input pair.
 
 ## 1. Results
 
-The figures below are the worst over channels, inputs and corners (tt,
-ss_cold, ss_hot, ff_hot). They come from `.ci/run` on a clean clone of
-commit e8ce88c. Every channel row simulates the schematic blocks with the
-extracted ledra_osc (capacitance only), so the netlist column reads
-"extracted core" for them.
+The datasheet (doc/datasheet.rst, Ledra three-channel V-F monitor macro)
+gives the pins, every row with its worst figure, the typical curves, the
+trim procedure, the period counter, the layout and the model. The table
+below keeps its worst figures over channels, inputs and corners (tt,
+ss_cold, ss_hot, ff_hot). They come from `signoff sim` runs of each new
+bench on this circuit, and from `.ci/run` on commit d815a56 for the rows
+whose circuit and testbench are unchanged since. "Extracted core" means the schematic blocks with the
+extracted ledra_osc (capacitance only).
 
-| Figure (bench) | Limit | Worst | Where | Netlist | Status |
+| Figure (bench) | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Full scale at 0.45 V, code 32 (transfer), MHz | 1.47 to 1.53 at tt | 1.4928 to 1.4929 | tt | extracted core | met |
 | Full scale over corners (transfer), MHz | 1.0 to 2.2 | 1.163 to 1.813 | ss_hot, ff_hot | extracted core | met |
 | Endpoint INL, 0.10 to 0.45 V (inl), % FS | 1.5 (stretch 0.5) | 0.223 | ss_cold | extracted core | met |
-| Match at 0.3 V after trim, 8 samples (match), % FS | 0.4 | 0.179 | tt sample 2 | extracted core | met |
-| Match at 0.3 V at code 32 (match), % FS | 0.4, stretch | 1.68 | tt sample 8 | extracted core | not met (stretch) |
-| Supply shift at 0.3 V (supply), % FS | 0.5 | 0.185 | ss_cold, -40 C | extracted core | met |
+| Match at 0.3 V after trim, 8 samples (match), % FS | 0.4 | 0.179 | tt | extracted core | met |
+| Match at 0.3 V at code 32 (match), % FS | 0.4, stretch | 1.68 | tt | extracted core | not met (stretch) |
+| Supply shift at 0.3 V (supply), % FS | 0.5 | 0.185 | ss, -40 C | extracted core | met |
 | V-I loop phase margin (stability), deg | at least 55 | 80.7 | ff_hot | schematic (no core in the loop) | met |
 | Start-up, four cases (startup), periods | 5 | 1.85 | ss_cold | extracted core | met |
-| Supply current at 0.45 V (current), uA | 220 at tt | 106.3 | tt | extracted core | met |
+| Supply current at 0.45 V, counter clocked (current), uA | 220 at tt | 116.2 | tt | extracted core, kit-cell counter | met |
 | Loop delay, crossing to latch (delay), ns | 20 | 16.1 | ss_cold | extracted core | met |
+| Model against transistors, five inputs (model), % FS | 1 | 0.569 | ff_hot | model against extracted core | met |
+| Period jitter at 0.10 V (jitter), % rms | 0.1, stretch | 0.0725 | ss_hot | estimate from .noise | met |
+| Counter testbench failures and unknowns after reset (logic) | 0 and 0 | 0 and 0 | RTL | Icarus | met |
+| Setup and hold slack, slow and fast, 5 % derate (flow), ns | at least 0 | 2.50 and 0.110 | slow, fast | routed ledra_digital | met |
+| Route DRC and antenna violations (flow) | 0 | 0 | | routed ledra_digital | met |
 | Comparator delay of the core alone (core), ns | 20 | 15.7 | ss_cold | extracted core | met |
 | Full-scale change with unselected inputs exchanged (transfer), % | 0.2, project row | 0.004 | ss_cold | extracted core | met |
+| First code against 16 periods x 20 MHz (current), counts | 1, project row | 4.65 | tt | extracted core, kit-cell counter | not met, pending |
+| f(0.45 V) change when the counter clock stops (current), % | 0.25, project row | 0.082 | tt | extracted core, kit-cell counter | met |
 
 The oscillator core is drawn by layout/ledra_osc.py (doc/ledra_osc_layout.png)
 and signed off on its own in signoff/ledra_osc.toml: clean in Magic's and
 KLayout's DRC, matched in netgen LVS, 17678 um2, 524 fF of extracted wiring
-capacitance (about 129 fF on each timing capacitor).
-
-The integration step, the 32-sample long match run, the crossing runs and the
-mode changes are reported in Ledra integration step, Ledra channel match,
-long run, and Ledra crossing runs and mode changes (doc/). The rows that are
-not met, and the parts not built yet, are listed in signoff/pending with
-their reasons.
+capacitance. The rows that are not met, and the counter rows that CI runs at
+tt only, are listed in signoff/pending with their reasons.
 
 ## 2. Use
 
@@ -74,21 +79,33 @@ make transfer
 make test
 ```
 
-`make all` builds the control logic (Yosys onto sky130_fd_sc_hd, written as
-kit-cell SPICE) and the core's GDS (build/gds), and checks the generated DAC
-netlist. `make crossings`, `make match-long`, `make step-table` and
-`make trim-settle` are the runs kept outside CI (JOBS=N sets the parallel
-runs of the first and third). `.ci/run` builds
+`make all` builds the control logic and the period counter (Yosys onto
+sky130_fd_sc_hd, written as kit-cell SPICE), the core's GDS (build/gds) and
+the sizing tables, and checks the generated DAC netlist. `.ci/run` builds
 everything from source, runs the tests and runs `signoff run` on each
-configuration in signoff/.
+configuration in signoff/. The runs kept outside CI are make targets, each
+recorded in doc/, as the table below lists (JOBS=N sets the parallel runs).
+
+| Target | Run | Record |
+|---|---|---|
+| `make model-report` | model bench at the four corners, model records over them | doc/model.rst, doc/model_transfer.png |
+| `make datasheet-plots` | inl and supply at the four corners, startup at tt | doc/inl_corners.png, doc/supply_shift.png, doc/startup_tt.png |
+| `make system-corners` | current deck with the kit-cell counter at ss_cold, ss_hot, ff_hot | Ledra datasheet, section 3 |
+| `make match-long` | match at tt, 32 samples | doc/match_long.rst, doc/match_long.png |
+| `make crossings` | block testbenches at the crossings and mode changes | doc/crossings.rst |
+| `make step-table` | transfer, supply, inl and match at half the step | doc/step_table.rst |
+| `make trim-settle` | periods after each trim code and input change | Ledra design failures |
+| `make logic`, `make jitter`, `make flow` | the logic, jitter and flow benches on their own | build/ |
 
 ## 3. Tools
 
 The project needs ngspice with libngspice, Yosys with read_slang, the
 sky130A PDK under $PDK_ROOT, Magic, netgen and KLayout for the core's
-sign-off, Python 3.11 with numpy, scipy, pytest, matplotlib and gdstk
-(requirements.txt), and the sign-off command `signoff`. The
-testbenches and the trim search are the project's own, and `signoff` judges
+sign-off, Icarus Verilog for the counter testbench (.ci/run installs it from
+apt when it is missing), OpenROAD with the OpenROAD flow scripts at
+$FLOW_HOME for the flow bench, Python 3.11 with numpy, scipy, pytest,
+matplotlib and gdstk (requirements.txt), and the sign-off command `signoff`.
+The testbenches, the model and the trim procedure are the project's own, and `signoff` judges
 them against signoff/ledra.limits.toml. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on
 the pending list.
@@ -101,11 +118,12 @@ The layout of the tree is given in the table below.
 |---|---|
 | spice/ | one hand-written subcircuit a block, ledra.spice wires them |
 | spice/ledra_dac.spice | generated by scripts/dac_netlist.py |
-| rtl/ledra_ctrl.sv | control logic, synthesised at build time |
-| bench/ | ngspice testbenches, one for each row of the limits file |
-| ledra/ | measurement code, post-processing and the trim search |
+| rtl/ | ledra_ctrl.sv (control logic), ledra_counter.sv (period counter) and ledra_digital.sv (both), synthesised at build time |
+| bench/ | ngspice testbenches; current.sp is also the system deck |
+| flow/ | OpenROAD flow of ledra_digital (sky130hd, slow and fast corners) |
+| ledra/ | measurement code, the model (model.py) and its bench, the trim procedure (trim.py), the logic, jitter and flow benches |
 | scripts/ | gm/ID and delay tables, netlist writers, plots |
 | layout/ | ledra_osc.py, the gdstk script of the oscillator core |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| doc/ | design review table, design failures, plots |
-| tests/ | pytest tests, with test inputs in tests/cases/ |
+| doc/ | datasheet, design review table, design failures, records of the runs outside CI, plots |
+| tests/ | pytest tests, with test inputs in tests/cases/, the counter testbenches in tests/logic/ and the planted faults in tests/faults/ |
