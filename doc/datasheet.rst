@@ -117,9 +117,12 @@ The table below gives every row of the Ledra specification and of the
 project with its limit and its worst figure over channels, inputs and
 corners (tt, ss_cold, ss_hot, ff_hot). "Extracted core" means the schematic
 blocks with the extracted ledra_osc (capacitance only). The figures come
-from ``signoff sim`` runs of each new testbench on this circuit, and from
-``.ci/run`` on commit d815a56 for the rows whose circuit and testbench are
-unchanged since.
+from ``.ci/run`` on a clean clone of commit 1a582e4, except the flow
+figures. In that run the flow bench's synthesis hung in yosys-abc (no CPU
+time for 21 minutes) and was stopped, so the run ended in SIGNOFF FAIL on
+the three flow rows only. The flow figures come from two other runs of the
+same bench on the same RTL, one of them with the environment of
+``.ci/run``, which gave identical figures.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +286,7 @@ at the other corners, and the table below gives all four.
      - Valid after (periods)
      - Clock pull (%)
      - Supply current (uA)
-   * - tt (CI bench run)
+   * - tt (CI run)
      - 218, 213.3
      - 4.65
      - 16.15
@@ -536,3 +539,5 @@ own counter rows.
      - the counter rows system_code, system_valid, system_overflow and system_clock_pull (bench current, kit-cell ledra_digital) run at tt in CI only, because the deck takes about 20 core-minutes a corner at the 1 ns step that the kit-cell counter needs; make system-corners runs ss_cold, ss_hot and ff_hot outside CI, and its figures are in the Ledra datasheet, section 3
    * - ledra:spec:system_code
      - the first code of the kit-cell counter on the running channel reads 218 at tt against 213.3 counts for the 16 fout periods it spans (best figure 4.65 counts against 1); make system-corners gave 117 counts off at ss_cold, 12 at ss_hot and no code at ff_hot; the gate closes on the right edge and the loaded code is wrong; three attempts are recorded in Ledra design failures 9.2, 9.4 and 9.5; the RTL with the kit's Verilog models meets every code in the logic bench
+   * - flow_abc_hang
+     - in the CI run on commit 1a582e4 the flow bench's synthesis hung in yosys-abc of the stock flow (no CPU time for 21 minutes) and was stopped, which failed flow_setup, flow_hold and flow_route; the same bench passed with identical figures in two other runs, one with the environment of .ci/run; the cause is not found and the bench has no guard against the hang

@@ -35,9 +35,12 @@ The datasheet (doc/datasheet.rst, Ledra three-channel V-F monitor macro)
 gives the pins, every row with its worst figure, the typical curves, the
 trim procedure, the period counter, the layout and the model. The table
 below keeps its worst figures over channels, inputs and corners (tt,
-ss_cold, ss_hot, ff_hot). They come from `signoff sim` runs of each new
-bench on this circuit, and from `.ci/run` on commit d815a56 for the rows
-whose circuit and testbench are unchanged since. "Extracted core" means the schematic blocks with the
+ss_cold, ss_hot, ff_hot). They come from `.ci/run` on a clean clone of
+commit 1a582e4, except the flow figures. In that run the flow bench's
+synthesis hung in yosys-abc (no CPU time for 21 minutes) and was stopped, so
+ledra ended in SIGNOFF FAIL on the three flow rows only. The flow figures
+come from two other runs of the same bench on the same RTL, one of them with
+the environment of `.ci/run`, which gave identical figures. "Extracted core" means the schematic blocks with the
 extracted ledra_osc (capacitance only).
 
 | Figure (bench) | Limit | Worst | Where | Source | Status |
