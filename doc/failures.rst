@@ -472,3 +472,22 @@ sources around it; they were not kept in the project.
    internal nodes saved over the first gate.
    Run: signoff sim signoff/ledra.toml current at tt, and make
    system-corners.
+
+9.6 Overflow figure missing from the current deck
+   Symptom: the first run of the current deck with the counter printed no
+   "overflow = number" line, and system_overflow was not measured.
+   Cause: in ngspice's control language "let flag = a > b" redirects the
+   output of let into a file named b, so flag took the value of a. The
+   vector name also clashed with the saved node v(overflow).
+   Fix: "let overflow_flag = overflow_level gt vh". An if statement takes
+   ">" as a comparison, which a two-line deck confirmed.
+   Run: signoff sim signoff/ledra.toml current --corner tt, and the CI run
+   on 1a582e4, which printed overflow = 0.
+
+9.7 Flow synthesis hung in CI
+   Symptom: in the CI run on 1a582e4 the flow bench's yosys and its
+   yosys-abc child sat in pipe waits with no CPU time for 21 minutes.
+   Cause: not found. The same bench, in the same environment, passed twice.
+   Fix: none. The process was stopped and the run failed the three flow rows.
+   The hang is listed in signoff/pending.
+   Run: the CI run on 1a582e4, and python3 -m ledra.flow under env -i.
