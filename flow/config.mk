@@ -24,8 +24,11 @@ export LEDRA_SDC                    = $(FLOW_DIR)/constraint.sdc
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
-export CORNERS                      = slow fast
-export SLOW_LIB_FILES               = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+# ss_n40C_1v60 is slower than ss_100C_1v60 for these cells and both are
+# reported, slow_hot after slow.
+export CORNERS                      = slow slow_hot fast
+export SLOW_LIB_FILES               = $(HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export SLOW_HOT_LIB_FILES           = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES               = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ------------------------------------------------------------------------------

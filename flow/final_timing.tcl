@@ -39,7 +39,7 @@ foreach corner $::env(CORNERS) {
       error "final_timing: no $check path at corner $corner"
     }
     lassign $worst slack start end
-    puts $report [format "%-6s %-5s %10.4f %s %s" $check $corner $slack $start $end]
+    puts $report [format "%-6s %-8s %10.4f %s %s" $check $corner $slack $start $end]
   }
 }
 

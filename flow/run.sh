@@ -13,10 +13,17 @@ work=$(cd "$work" && pwd)
 # Stale results would let make skip a stage after a change to this folder.
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/tmp"
 
-# ORFS and its tools write beside their working directory and into TMPDIR,
-# so both are kept inside the work folder.
-mkdir -p "$work/tmp"
-export TMPDIR="$work/tmp"
+# Yosys waits for the echo of each abc command through readline, and with no
+# TERM an echo over 79 columns never matches, so synthesis hangs at no CPU.
+# TMPDIR must stay short: signoff's own /tmp, or a folder made under it.
+case "${TMPDIR:-}" in
+    /tmp | /tmp/) ;;
+    *)
+        TMPDIR=$(mktemp -d /tmp/ledra.XXXXXX)
+        trap 'rm -rf "$TMPDIR"' EXIT
+        ;;
+esac
+export TMPDIR
 cd "$work"
 
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk"

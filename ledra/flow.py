@@ -17,7 +17,7 @@ TIMING_REPORT = "final_timing.rpt"
 DRC_REPORT = "5_route_drc.rpt"
 ROUTE_LOG = "5_2_route.log"
 
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "slow_hot", "fast")
 CHECKS = ("setup", "hold")
 KEPT = {
     "u_ctrl.u_active": "sky130_fd_sc_hd__buf_1",

@@ -44,6 +44,13 @@ def test_worst_corner_in_either_order():
     assert values["route_violations"] == 0
 
 
+def test_middle_corner_can_bind():
+    values, comments = figures("timing_slow_hot.rpt")
+    assert values["setup_slack_ns"] == pytest.approx(1.9, abs=1e-9)
+    assert "setup slow_hot: 1.9000 ns, sel[1] -> dac[4]" in comments
+    assert "setup slow: 2.4606 ns, sel[1] -> dac[4]" in comments
+
+
 def test_worst_names_the_binding_path():
     paths, _, _ = flow.read_timing(case("timing_order.rpt"))
     assert flow.worst(paths, "setup") == (-1.5, "fast", "sel[0]", "pair_on_b[2]")
@@ -66,6 +73,7 @@ def test_drc_counts():
     ("timing_garbled.rpt", "not a number"),
     ("timing_cut.rpt", "no end line"),
     ("timing_no_fast_hold.rpt", "no hold fast"),
+    ("timing_no_slow_hot.rpt", "no hold slow_hot"),
     ("timing_lost_buffer.rpt", "u_ctrl.u_active is missing"),
     ("timing_unconstrained.rpt", "unconstrained paths"),
 ])
