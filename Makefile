@@ -3,23 +3,43 @@
 # ==============================================================================
 
 PDK_ROOT ?= /opt/pdk
-PYTHON   ?= python3
 YOSYS    ?= yosys
+STA      ?= sta
 JOBS     ?= 2
+
+# Every Python target runs in a virtual environment built from
+# requirements.txt by the python3 on PATH. signoff starts the command and post
+# benches with the caller's PATH, so the environment's bin comes first on it.
+VENV     := .venv
+PYTHON   := $(CURDIR)/$(VENV)/bin/python
+VENV_OK  := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 HD_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+HD_SLOW  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 
 CTRL_JSON  := build/ctrl/ledra_ctrl.json
 CTRL_SPICE := build/spice/ledra_ctrl.spice
 
 DIGITAL_RTL   := rtl/ledra_ctrl.sv rtl/ledra_counter.sv rtl/ledra_digital.sv
+DIGITAL_MAPPED := build/digital/ledra_digital.mapped.json
 DIGITAL_JSON  := build/digital/ledra_digital.json
+DIGITAL_V     := build/digital/ledra_digital.v
+DIGITAL_DRIVE := build/digital/drive_limits.log
 DIGITAL_SPICE := build/spice/ledra_digital.spice
 
-.PHONY: all ctrl digital dac tables layout layout-png test transfer crossings match-long trim-settle step-table model-report datasheet-plots system-corners logic jitter flow clean clean-ctrl
+venv: $(VENV_OK)
+
+.PHONY: venv all ctrl digital dac tables layout layout-png test transfer crossings match-long trim-settle step-table model-report datasheet-plots system-corners counter-gates logic jitter flow clean clean-ctrl
 
 all: ctrl digital dac tables layout
+
+$(VENV_OK): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Control logic
@@ -49,7 +69,7 @@ endef
 $(CTRL_JSON): rtl/ledra_ctrl.sv Makefile
 	$(call synthesise,$<,ledra_ctrl)
 
-$(CTRL_SPICE): $(CTRL_JSON) scripts/ctrl_spice.py spice/ledra.spice
+$(CTRL_SPICE): $(CTRL_JSON) scripts/ctrl_spice.py spice/ledra.spice $(VENV_OK)
 	$(PYTHON) scripts/ctrl_spice.py $< $@ --kit $(HD_SPICE) --check spice/ledra.spice
 
 clean-ctrl:
@@ -63,10 +83,27 @@ digital: $(DIGITAL_SPICE)
 
 # The counter's clock gate is a kit cell instantiated in the RTL, so it
 # passes through synthesis as a black box.
-$(DIGITAL_JSON): $(DIGITAL_RTL) Makefile
+$(DIGITAL_MAPPED): $(DIGITAL_RTL) Makefile
 	$(call synthesise,$(DIGITAL_RTL),ledra_digital)
 
-$(DIGITAL_SPICE): $(DIGITAL_JSON) scripts/ctrl_spice.py spice/ledra.spice
+# abc maps for area with no regard to fanout: rst_n alone reaches 58 pins. Each
+# net of more than 16 data pins is split behind buf_2 cells, and OpenSTA must
+# then find every Liberty slew and capacitance limit met at ss_n40C_1v60, the
+# slowest corner, under the flow's constraints. sta exits 0 after a Tcl error,
+# so the check reads the script's last line.
+$(DIGITAL_JSON): $(DIGITAL_MAPPED) scripts/fanout_buffers.py $(VENV_OK)
+	$(PYTHON) scripts/fanout_buffers.py $< $@ --top ledra_digital
+
+$(DIGITAL_V): $(DIGITAL_JSON)
+	$(YOSYS) -q -p "read_json $<; write_verilog -noattr $@"
+
+$(DIGITAL_DRIVE): $(DIGITAL_V) scripts/drive_limits.tcl flow/constraint.sdc
+	LIMITS_LIB=$(HD_SLOW) LIMITS_NETLIST=$< LIMITS_TOP=ledra_digital \
+	    LIMITS_SDC=flow/constraint.sdc $(STA) -no_init -no_splash -exit scripts/drive_limits.tcl > $@.new 2>&1
+	@tail -n 1 $@.new | grep -qx "drive limits met" || { cat $@.new; echo "drive limits not met at ss_n40C_1v60" >&2; exit 1; }
+	mv $@.new $@
+
+$(DIGITAL_SPICE): $(DIGITAL_JSON) $(DIGITAL_DRIVE) scripts/ctrl_spice.py spice/ledra.spice $(VENV_OK)
 	$(PYTHON) scripts/ctrl_spice.py $< $@ --top ledra_digital --kit $(HD_SPICE) --check spice/ledra.spice
 
 # ------------------------------------------------------------------------------
@@ -74,7 +111,7 @@ $(DIGITAL_SPICE): $(DIGITAL_JSON) scripts/ctrl_spice.py spice/ledra.spice
 # ------------------------------------------------------------------------------
 
 # The committed netlist must be what its script writes.
-dac: spice/ledra_dac.spice
+dac: spice/ledra_dac.spice $(VENV_OK)
 	$(PYTHON) scripts/dac_netlist.py --check
 
 # ------------------------------------------------------------------------------
@@ -82,7 +119,7 @@ dac: spice/ledra_dac.spice
 # ------------------------------------------------------------------------------
 
 # Always rewritten, since a planted layout fault patches only the script.
-layout:
+layout: $(VENV_OK)
 	$(PYTHON) layout/ledra_osc.py --out build/gds/ledra_osc.gds
 
 layout-png: layout
@@ -92,7 +129,7 @@ layout-png: layout
 # Sizing tables (gm/ID and delay, tt)
 # ------------------------------------------------------------------------------
 
-tables:
+tables: $(VENV_OK)
 	$(PYTHON) scripts/gmid.py
 	$(PYTHON) scripts/delay_table.py
 
@@ -100,18 +137,18 @@ tables:
 # Tests and the main job
 # ------------------------------------------------------------------------------
 
-test:
+test: $(VENV_OK)
 	$(PYTHON) -m pytest -q tests
 
 # Transfer of all three channels at tt, from the inl testbench's staircase
-transfer: ctrl layout
+transfer: ctrl layout $(VENV_OK)
 	signoff sim signoff/ledra.toml inl --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/transfer_plot.py build/signoff/ledra.sim.inl/spec/inl/tt doc/transfer_tt.png
 
 # Block testbenches at the crossings and mode changes of the whole channel,
 # outside CI. JOBS runs at a time, each into its own folder. A run that fails
 # leaves no figure, which fails the table script.
-crossings: ctrl layout
+crossings: ctrl layout $(VENV_OK)
 	@mkdir -p build/crossings/logs
 	$(PYTHON) scripts/crossings_table.py --list | xargs -P $(JOBS) -L 1 sh -c \
 	    'signoff sim bench/crossings.toml $$0 --corner $$1 --out build/crossings/$$0/$$1 \
@@ -126,50 +163,50 @@ clean: clean-ctrl
 # ------------------------------------------------------------------------------
 
 # Trimmed and untrimmed spread over 32 fixed seeds at tt, in a folder of its own
-match-long: ctrl layout
+match-long: ctrl layout $(VENV_OK)
 	signoff sim signoff/ledra.toml match --corner tt --samples 32 -j 4 --out build/match-long || true
 	$(PYTHON) scripts/match_long_report.py build/match-long/spec/values.csv doc/match_long.png
 
 # transfer, supply, inl and match at tt, at the committed step and half of it
-step-table: ctrl layout
+step-table: ctrl layout $(VENV_OK)
 	$(PYTHON) scripts/step_table.py --out build/step -j $(JOBS)
 
 # Periods after each trim code and input change, channel A at tt
-trim-settle: ctrl layout
+trim-settle: ctrl layout $(VENV_OK)
 	signoff sim bench/trim_settle.toml trim_settle --corner tt --out build/trim-settle
 
 # Model bench at the four corners, then the model's records over them: full
 # linearity, all 64 codes and the three channels (doc/model.rst)
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 
-model-report: ctrl digital layout
+model-report: ctrl digital layout $(VENV_OK)
 	@mkdir -p build/model
 	echo $(MODEL_CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I {} sh -c \
 	    'signoff sim signoff/ledra.toml model --corner {} --out build/model/{} > build/model/{}.log 2>&1; head -n 1 build/model/{}.log'
 	PYTHONPATH=. $(PYTHON) scripts/model_report.py build/model doc/model.rst doc/model_transfer.png
 
 # Period counter testbench and reset test in Icarus
-logic:
+logic: $(VENV_OK)
 	@mkdir -p build/logic
 	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) -m ledra.logic
 
 # Jitter estimate at the four corners, each into its own folder
 JITTER_CORNERS := tt ss_cold ss_hot ff_hot
 
-jitter: ctrl digital layout
+jitter: ctrl digital layout $(VENV_OK)
 	@mkdir -p build/jitter
 	echo $(JITTER_CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I {} sh -c \
 	    'signoff sim signoff/ledra.toml jitter --corner {} --out build/jitter/{} > build/jitter/{}.log 2>&1; head -n 1 build/jitter/{}.log'
 
 # ledra_digital from RTL to routed layout at the slow and fast corners
-flow:
+flow: $(VENV_OK)
 	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) -m ledra.flow
 
 # Typical curves of the datasheet: INL and supply shift over the four corners,
 # start-up at tt, each run in a folder of its own under build/plots
 PLOT_RUNS := $(foreach c,$(MODEL_CORNERS),inl/$(c) supply/$(c)) startup/tt
 
-datasheet-plots: ctrl digital layout
+datasheet-plots: ctrl digital layout $(VENV_OK)
 	@mkdir -p build/plots/logs
 	echo $(PLOT_RUNS) | tr ' ' '\n' | xargs -P $(JOBS) -I {} sh -c \
 	    'bench=$${0%/*}; corner=$${0#*/}; signoff sim signoff/ledra.toml $$bench --corner $$corner \
@@ -179,11 +216,35 @@ datasheet-plots: ctrl digital layout
 	PYTHONPATH=. $(PYTHON) scripts/datasheet_plots.py supply build/plots/supply doc/supply_shift.png
 	PYTHONPATH=. $(PYTHON) scripts/datasheet_plots.py startup build/plots/startup doc/startup_tt.png
 
-# The current deck, which holds the kit-cell counter, at the corners that CI
-# leaves out for its run time
-SYSTEM_CORNERS := ss_cold ss_hot ff_hot
+# Whole-channel deck with the kit-cell counter at the corners that CI leaves
+# out for its run time, each at the step of its halving test (Ledra step
+# table). bench/system.toml gives the runs the time they need.
+SYSTEM_STEP_ss_cold := 0.25n
+SYSTEM_STEP_ss_hot  := 0.25n
+SYSTEM_STEP_ff_hot  := 0.25n
 
-system-corners: ctrl digital layout
+SYSTEM_RUNS := $(foreach corner,ss_cold ss_hot ff_hot,$(corner):$(SYSTEM_STEP_$(corner)))
+
+system-corners: ctrl digital layout $(VENV_OK)
 	@mkdir -p build/system
-	echo $(SYSTEM_CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I {} sh -c \
-	    'signoff sim signoff/ledra.toml current --corner {} --out build/system/{} > build/system/{}.log 2>&1; head -n 1 build/system/{}.log'
+	printf '%s\n' $(SYSTEM_RUNS) | xargs -P $(JOBS) -I {} sh -c 'IFS=:; set -- $$1; \
+	    signoff sim bench/system.toml current --corner $$1 --at step=$$2 --out build/system/$$1 \
+	        > build/system/$$1.log 2>&1; head -n 1 build/system/$$1.log' sh {}
+
+# Counter alone over one gate 0 at the full-scale and 0.10 V rates (1.4937
+# and 0.33317 MHz, off the clock's breakpoints) at each corner, at the step of
+# each corner's halving test
+COUNTER_STEP_tt      := 1n
+COUNTER_STEP_ss_cold := 0.25n
+COUNTER_STEP_ss_hot  := 0.5n
+COUNTER_STEP_ff_hot  := 0.25n
+COUNTER_RATES        := 1.4937e6 0.33317e6
+
+COUNTER_RUNS := $(foreach corner,tt ss_cold ss_hot ff_hot,$(foreach rate,$(COUNTER_RATES),$(corner):$(COUNTER_STEP_$(corner)):$(rate)))
+
+counter-gates: digital $(VENV_OK)
+	@mkdir -p build/counter-gates
+	printf '%s\n' $(COUNTER_RUNS) | xargs -P $(JOBS) -I {} sh -c 'IFS=:; set -- $$1; \
+	    signoff sim bench/system.toml counter --corner $$1 --at step=$$2 --at f_osc=$$3 \
+	        --out build/counter-gates/$$1_$$3 > build/counter-gates/$$1_$$3.log 2>&1; \
+	    head -n 1 build/counter-gates/$$1_$$3.log' sh {}

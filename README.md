@@ -83,17 +83,23 @@ make test
 ```
 
 `make all` builds the control logic and the period counter (Yosys onto
-sky130_fd_sc_hd, written as kit-cell SPICE), the core's GDS (build/gds) and
-the sizing tables, and checks the generated DAC netlist. `.ci/run` builds
-everything from source, runs the tests and runs `signoff run` on each
-configuration in signoff/. The runs kept outside CI are make targets, each
-recorded in doc/, as the table below lists (JOBS=N sets the parallel runs).
+sky130_fd_sc_hd, with nets of more than 16 sinks split behind buffers and
+checked in OpenSTA against every slew and capacitance limit at
+ss_n40C_1v60, written as kit-cell SPICE), the core's GDS (build/gds) and the
+sizing tables, and checks the generated DAC netlist. Every Python target
+first builds a virtual environment in .venv from requirements.txt with the
+system python3, and make puts .venv/bin first on PATH, so the benches that
+`signoff` starts use it too. `.ci/run` builds everything from source, runs
+the tests and runs `signoff run` on each configuration in signoff/. The runs
+kept outside CI are make targets, each recorded in doc/, as the table below
+lists (JOBS=N sets the parallel runs).
 
 | Target | Run | Record |
 |---|---|---|
 | `make model-report` | model bench at the four corners, model records over them | doc/model.rst, doc/model_transfer.png |
 | `make datasheet-plots` | inl and supply at the four corners, startup at tt | doc/inl_corners.png, doc/supply_shift.png, doc/startup_tt.png |
-| `make system-corners` | current deck with the kit-cell counter at ss_cold, ss_hot, ff_hot | Ledra datasheet, section 3 |
+| `make system-corners` | whole-channel current deck with the kit-cell counter at ss_cold, ss_hot, ff_hot | Ledra datasheet, section 3 |
+| `make counter-gates` | kit-cell counter alone, one gate at the full-scale and 0.10 V rates at each corner | doc/step_table.rst |
 | `make match-long` | match at tt, 32 samples | doc/match_long.rst, doc/match_long.png |
 | `make crossings` | block testbenches at the crossings and mode changes | doc/crossings.rst |
 | `make step-table` | transfer, supply, inl and match at half the step | doc/step_table.rst |
@@ -106,8 +112,10 @@ The project needs ngspice with libngspice, Yosys with read_slang, the
 sky130A PDK under $PDK_ROOT, Magic, netgen and KLayout for the core's
 sign-off, Icarus Verilog for the counter testbench (.ci/run installs it from
 apt when it is missing), OpenROAD with the OpenROAD flow scripts at
-$FLOW_HOME for the flow bench, Python 3.11 with numpy, scipy, pytest,
-matplotlib and gdstk (requirements.txt), and the sign-off command `signoff`.
+$FLOW_HOME for the flow bench, OpenSTA (`sta`) for the counter netlist's
+drive limits, Python 3.11 or later with its venv module (numpy, scipy,
+pytest, matplotlib and gdstk from requirements.txt go into .venv), and the
+sign-off command `signoff`.
 The testbenches, the model and the trim procedure are the project's own, and `signoff` judges
 them against signoff/ledra.limits.toml. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on
