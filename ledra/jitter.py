@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+from ledra.netlist import NetlistError, locate, subcircuits, wire_loads
+from ledra.waveform import WaveformError, read_raw
+
 INPUT_LEVEL       = 0.10
 IDLE_LEVELS       = (0.25, 0.40)
 TRIM_CODE         = 32
@@ -36,12 +39,27 @@ LOOP_DELAY        = 15e-9
 
 CAP_PROBE         = 1e6
 POINTS_PER_DECADE = 10
-GRID_PER_PERIOD   = 32
 
-# The current span stops at 100 MHz. Above some 300 MHz the hold source and
-# the metal-3 strap to C1 form a loop whose strap noise is not charge on C1.
-CURRENT_SPAN      = (100.0, 100e6)
-COMPARATOR_SPAN   = (100.0, 1e9)
+# counter of the longest gate
+GATE_PERIODS      = 1024
+CLOCK             = 20e6
+
+# Flicker makes period jitter and code noise grow with the time they are
+# watched over, so both are deviations from the mean over a stated record. At
+# 0.10 V a 1 s record holds about 340 of the longest gates.
+RECORD            = 1.0
+
+# The spans start a decade below 1/RECORD, under which the record's own mean
+# takes out all but a few per mille. The current span stops at 100 MHz. Above
+# some 300 MHz the hold source and the metal-3 strap to C1 form a loop whose
+# strap noise is not charge on C1.
+CURRENT_SPAN      = (0.1, 100e6)
+COMPARATOR_SPAN   = (0.1, 1e9)
+
+# folding grid
+LOG_POINTS        = 1201
+GRID_PER_LOBE     = 16
+ALIAS_POINTS      = 65
 
 SUM_TOLERANCE     = 0.02
 FLAT_TOLERANCE    = 0.02
@@ -58,68 +76,6 @@ class JitterError(ValueError):
 # ------------------------------------------------------------------------------
 # ngspice output
 # ------------------------------------------------------------------------------
-def read_raw(path):
-    """Vectors of a real ngspice raw file, ASCII or binary, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise JitterError(f"{path}: no such raw file")
-    data = path.read_bytes()
-    header = {}
-    names = []
-    position = 0
-    while True:
-        end = data.find(b"\n", position)
-        if end < 0:
-            raise JitterError(f"{path}: the header ends before the values")
-        line = data[position:end].decode(errors="replace")
-        position = end + 1
-        if line.startswith(("Binary:", "Values:")):
-            kind = line.strip().rstrip(":")
-            break
-        if line.startswith("\t") and "Variables" in header:
-            fields = line.split()
-            if len(fields) < 3 or not fields[0].isdigit() or int(fields[0]) != len(names):
-                raise JitterError(f"{path}: bad variable line {line!r}")
-            names.append(fields[1])
-            continue
-        key, _, value = line.partition(":")
-        header[key.strip()] = value.strip()
-
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except (KeyError, ValueError) as error:
-        raise JitterError(f"{path}: the header lacks the variable or point count") from error
-    if "complex" in header.get("Flags", ""):
-        raise JitterError(f"{path}: complex values, where a noise run writes real ones")
-    if count != len(names) or count < 2 or points < 2:
-        raise JitterError(f"{path}: {len(names)} variables listed, {count} declared, {points} points")
-    if len(set(names)) != len(names):
-        raise JitterError(f"{path}: a variable is listed twice")
-
-    if kind == "Binary":
-        body = data[position:]
-        if len(body) != 8 * count * points:
-            raise JitterError(f"{path}: {len(body)} bytes of values, {8 * count * points} expected")
-        values = np.frombuffer(body, dtype="<f8")
-    else:
-        tokens = data[position:].decode(errors="replace").split()
-        if len(tokens) != (count + 1) * points:
-            raise JitterError(f"{path}: {len(tokens)} fields of values, {(count + 1) * points} expected")
-        rows = [tokens[i:i + count + 1] for i in range(0, len(tokens), count + 1)]
-        if [row[0] for row in rows] != [str(point) for point in range(points)]:
-            raise JitterError(f"{path}: points missing or out of order")
-        try:
-            values = np.array([float(token) for row in rows for token in row[1:]])
-        except ValueError as error:
-            raise JitterError(f"{path}: {error}") from error
-
-    table = values.reshape(points, count)
-    if not np.all(np.isfinite(table)):
-        raise JitterError(f"{path}: the values hold nan or inf")
-    return {name: table[:, column].copy() for column, name in enumerate(names)}
-
-
 def read_values(text, names):
     """The 'value NAME = NUMBER' lines that a deck echoes, for each name."""
     found = {}
@@ -251,50 +207,106 @@ class Ramp:
         return 2 * (self.duration + self.delay)
 
 
-# Each weight is the period jitter variance (s^2) per unit of one-sided power
-# density at f. Jitter is the rms difference of adjacent periods over
-# sqrt(2). Noise slower than a period moves adjacent periods alike and
-# cancels. That part is a slow frequency wander, which the counter's gate
-# averages. For noise that is white over a period the result is the plain rms
-# period jitter.
-def differencing(f, ramp):
-    return 2 * np.sin(np.pi * f * ramp.period) ** 2
-
-
+# Each weight is |H(f)|^2, the variance of one period (s^2) per unit of
+# one-sided power density at f.
 def common_weight(f, ramp):
     """Current noise that charges both capacitors, each over its own ramp."""
     tau = ramp.duration
-    window = tau ** 2 * np.sinc(f * tau) ** 2 * 4 * np.cos(np.pi * f * (tau + ramp.delay)) ** 2
-    return window / ramp.current ** 2 * differencing(f, ramp)
+    return tau ** 2 * np.sinc(f * tau) ** 2 * 4 * np.cos(np.pi * f * (tau + ramp.delay)) ** 2 / ramp.current ** 2
 
 
 def branch_weight(f, ramp):
     """Current noise of one mirror output, which charges its own capacitor.
     The other output is an independent copy of it."""
     tau = ramp.duration
-    return 2 * tau ** 2 * np.sinc(f * tau) ** 2 / ramp.current ** 2 * differencing(f, ramp)
+    return 2 * tau ** 2 * np.sinc(f * tau) ** 2 / ramp.current ** 2
 
 
 def crossing_weight(f, ramp):
     """Input noise of one comparator at its crossing. Both comparators cross
     once a period, independently."""
-    return 2 * differencing(f, ramp) / ramp.slope ** 2
+    return np.full_like(f, 2 / ramp.slope ** 2)
 
 
-def frequency_grid(span, ramp):
-    step = 1.0 / (GRID_PER_PERIOD * ramp.period)
-    return np.arange(span[0], span[1] + step / 2, step)
+def shared_crossing_weight(f, ramp):
+    """Noise that reaches both comparators alike, as from their common bias
+    line, half a period apart."""
+    return 4 * np.cos(np.pi * f * ramp.period / 2) ** 2 / ramp.slope ** 2
 
 
-def resample(freq, power, grid):
-    """Density on the fine grid, interpolated in log-log."""
+WEIGHTS = {
+    "common":          common_weight,
+    "branch":          branch_weight,
+    "crossing":        crossing_weight,
+    "shared_crossing": shared_crossing_weight,
+}
+
+
+def resample(freq, power, points):
+    """Density at the given points, interpolated in log-log."""
     floor = 1e-300
-    logs = np.interp(np.log(grid), np.log(freq), np.log(np.maximum(power, floor)))
+    logs = np.interp(np.log(points), np.log(freq), np.log(np.maximum(power, floor)))
     return np.where(logs <= np.log(floor) + 1, 0.0, np.exp(logs))
 
 
-def integrate(freq, power, grid, weight):
-    return float(np.trapezoid(resample(freq, power, grid) * weight, grid))
+# ------------------------------------------------------------------------------
+# Period sequence
+# ------------------------------------------------------------------------------
+# The oscillator samples its noise once a period, so the sequence of period
+# deviations holds the density folded into 0 to 1/(2T). Noise near each
+# harmonic of fout lands near zero, where the gate sums it whole.
+class PeriodSequence:
+    """Folding grid and kernels of the period sequence of one ramp."""
+
+    def __init__(self, span, ramp, record=RECORD):
+        period = ramp.period
+        half = 1 / (2 * period)
+        if not record > GATE_PERIODS * period:
+            raise JitterError(f"a record of {record:g} s is shorter than one gate of {GATE_PERIODS} periods")
+        if span[0] > 0.1 / record:
+            raise JitterError(f"the noise run starts at {span[0]:g} Hz, above a tenth of 1/record")
+        if span[1] < 2 / period:
+            raise JitterError(f"the noise run stops at {span[1]:g} Hz, below twice fout")
+        self.span = span
+        self.period = period
+        self.record = record
+
+        # baseband grid
+        step = 1 / (GRID_PER_LOBE * GATE_PERIODS * period)
+        self.grid = np.unique(np.concatenate([np.geomspace(span[0], half, LOG_POINTS),
+                                              np.arange(span[0], half, step), [half]]))
+
+        # images above half of fout
+        self.coarse = np.linspace(0.0, half, ALIAS_POINTS)
+        harmonics = np.arange(1, int(span[1] * period) + 2)[:, None] / period
+        images = np.concatenate([harmonics + self.coarse, harmonics - self.coarse])
+        self.inside = (images >= span[0]) & (images <= span[1])
+        self.images = images[self.inside]
+
+        self.weights = {name: (weight(self.grid, ramp), weight(self.images, ramp))
+                        for name, weight in WEIGHTS.items()}
+        record_mean = 1 - np.sinc(self.grid * record) ** 2
+        ratio = np.sin(np.pi * self.grid * GATE_PERIODS * period) / np.sin(np.pi * self.grid * period)
+        self.kernels = {
+            "period": record_mean,
+            "cycle":  2 * np.sin(np.pi * self.grid * period) ** 2,
+            "gate":   ratio ** 2 * record_mean,
+        }
+
+    @property
+    def periods(self):
+        return self.record / self.period
+
+    def fold(self, freq, power, weight):
+        """Weighted density of the period sequence on the baseband grid."""
+        on_grid, on_images = self.weights[weight]
+        images = np.zeros(self.inside.shape)
+        images[self.inside] = resample(freq, power, self.images) * on_images
+        aliased = np.interp(self.grid, self.coarse, images.sum(axis=0))
+        return resample(freq, power, self.grid) * on_grid + aliased
+
+    def integrate(self, folded, kind):
+        return float(np.trapezoid(folded * self.kernels[kind], self.grid))
 
 
 @dataclass
@@ -307,17 +319,23 @@ class Part:
         return self.white + self.flicker
 
 
-def budget(freq, devices, grid, weight_of, scale=1.0, prefix=""):
-    """Weighted variance of each instance, white and flicker apart.
-    weight_of(instance) picks the weight, and scale refers the output
+KINDS = ("period", "cycle", "gate")
+
+
+def budget(freq, devices, sequence, weight_of, scale=1.0, prefix=""):
+    """Variance of each instance for each kind of figure, white and flicker
+    apart. weight_of(instance) names the weight, and scale refers the output
     density to the input."""
-    parts = {}
+    parts = {kind: {} for kind in KINDS}
     for device, (power, flicker) in devices.items():
         instance = instance_of(device, prefix)
         weight = weight_of(instance)
-        part = parts.setdefault(instance, Part())
-        part.white += integrate(freq, np.maximum(power - flicker, 0.0) * scale, grid, weight)
-        part.flicker += integrate(freq, flicker * scale, grid, weight)
+        white = sequence.fold(freq, np.maximum(power - flicker, 0.0) * scale, weight)
+        slow = sequence.fold(freq, flicker * scale, weight)
+        for kind in KINDS:
+            part = parts[kind].setdefault(instance, Part())
+            part.white += sequence.integrate(white, kind)
+            part.flicker += sequence.integrate(slow, kind)
     return parts
 
 
@@ -341,86 +359,11 @@ def jitter_pct(variance, period):
     return 100.0 * np.sqrt(variance) / period
 
 
-# ------------------------------------------------------------------------------
-# Channel netlist
-# ------------------------------------------------------------------------------
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
-    """Ports, instances (name, cell, nets) and element lines of each .subckt."""
-    cells = {}
-    current = None
-    for line in joined_lines(text):
-        fields = [field for field in line.split() if "=" not in field]
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1:
-            current = cells[fields[1]] = {"ports": fields[2:], "instances": [], "lines": []}
-        elif keyword == ".ends":
-            current = None
-        elif current is not None:
-            current["lines"].append(fields)
-            if keyword.startswith("x") and len(fields) > 2:
-                current["instances"].append((keyword, fields[-1], fields[1:-1]))
-    return cells
-
-
-def find_cell(cells, top, cell, path=()):
-    """Instance path from top to the parent of cell, that parent, and the
-    cell's instance name and nets."""
-    for name, child, nets in cells.get(top, {}).get("instances", []):
-        if child == cell:
-            return path, top, name, nets
-        if child in cells:
-            found = find_cell(cells, child, cell, path + (name,))
-            if found:
-                return found
-    return None
-
-
-@dataclass
-class Core:
-    """Where ledra_osc sits in the channel under xdut."""
-    prefix: str
-    parent: str
-    instance: str
-    nets: dict
-
-    def net(self, port):
-        return f"{self.prefix}.{self.nets[port]}"
-
-    def node(self, name):
-        return f"{self.prefix}.{self.instance}.{name}"
-
-
-def locate_core(top_text, netlist_text, top="ledra", cell="ledra_osc"):
-    cells = subcircuits(top_text)
-    found = find_cell(cells, top, cell)
-    if not found:
-        raise JitterError(f"no {cell} below {top} in the top netlist")
-    path, parent, instance, nets = found
-    ports = subcircuits(netlist_text).get(cell, {}).get("ports")
-    if not ports or len(ports) != len(nets):
-        raise JitterError(f"{cell} is missing from the cell netlist or its ports differ")
-    return Core(".".join(("xdut",) + path), parent, instance, dict(zip(ports, nets)))
-
-
-def wire_loads(top_text, parent, nets):
-    """The estimated wire loads of parent on the given nets."""
-    loads = []
-    for fields in subcircuits(top_text)[parent]["lines"]:
-        if fields[0].lower().startswith("cw_") and len(fields) == 4 and fields[1] in nets:
-            loads.append(f"{fields[0]} {fields[1]} 0 {fields[3]}")
-    return loads
+def code_counts(variance, clock=CLOCK):
+    """rms code noise of a gate whose length has the given variance (s^2)."""
+    if not variance >= 0 or not clock > 0:
+        raise JitterError("the variance is negative or the clock is not positive")
+    return clock * np.sqrt(variance)
 
 
 # ------------------------------------------------------------------------------
@@ -541,13 +484,11 @@ def comparator_deck(header, netlist, loads):
 # ------------------------------------------------------------------------------
 # Estimate
 # ------------------------------------------------------------------------------
-def current_part(vectors, ramp, prefix=""):
+def current_part(vectors, ramp, prefix="", record=RECORD):
     devices = device_spectra(vectors)
     freq = vectors["frequency"]
-    grid = frequency_grid((freq[0], freq[-1]), ramp)
-    common = common_weight(grid, ramp)
-    branch = branch_weight(grid, ramp)
-    return budget(freq, devices, grid, lambda instance: branch if is_branch(instance) else common,
+    sequence = PeriodSequence((freq[0], freq[-1]), ramp, record)
+    return budget(freq, devices, sequence, lambda instance: "branch" if is_branch(instance) else "common",
                   prefix=prefix)
 
 
@@ -567,15 +508,30 @@ def low_frequency_gain(vectors):
     return float(gain[0])
 
 
-def comparator_part(vectors, ramp):
+def is_shared(instance):
+    """Devices of the bias block, whose vbcmp feeds both comparators."""
+    return instance.partition(".")[0] == "xbias"
+
+
+def comparator_part(vectors, ramp, record=RECORD):
     """Input noise of the comparator as its own response filters it: the
     output density over the low-frequency gain squared."""
     devices = device_spectra(vectors)
     gain = low_frequency_gain(vectors)
     freq = vectors["frequency"]
-    grid = frequency_grid((freq[0], freq[-1]), ramp)
-    weight = crossing_weight(grid, ramp)
-    return budget(freq, devices, grid, lambda instance: weight, scale=1.0 / gain ** 2), gain
+    sequence = PeriodSequence((freq[0], freq[-1]), ramp, record)
+    parts = budget(freq, devices, sequence,
+                   lambda instance: "shared_crossing" if is_shared(instance) else "crossing",
+                   scale=1.0 / gain ** 2)
+    return parts, gain
+
+
+def input_noise(vectors, gain, record=RECORD):
+    """rms input noise of one comparator over the record."""
+    freq = vectors["frequency"]
+    grid = np.geomspace(freq[0], freq[-1], LOG_POINTS * 4)
+    power = resample(freq, vectors["onoise_spectrum"] ** 2, grid) / gain ** 2
+    return float(np.sqrt(np.trapezoid(power * (1 - np.sinc(grid * record) ** 2), grid)))
 
 
 def noise_bandwidth(vectors, gain):
@@ -641,62 +597,72 @@ def main():
     top = Path.cwd() / "spice" / "ledra.spice"
     top_text = top.read_text()
     netlist_text = Path(netlist).read_text()
-    core = locate_core(top_text, netlist_text)
+    core = locate(top_text, netlist_text, "ledra_osc")
     described = extracted_devices(netlist_text)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
     ramp, current_vectors, current = measure_current(folder, header, netlist, top, core, vdd)
-    r1 = r1_variance(current)
     loads = wire_loads(top_text, core.parent, {core.nets[port] for port in ("ich1", "ich2", "vbcmp")})
     values, comparator_vectors, comparator, gain = measure_comparator(folder, header, netlist, loads,
                                                                       ramp, vdd)
 
-    # parts and densities
-    current_sum = summed(current)
-    comparator_sum = summed(comparator)
-    variance = current_sum.total + comparator_sum.total
+    # sums of each kind
+    sums = {kind: (summed(current[kind]), summed(comparator[kind])) for kind in KINDS}
+    variance = {kind: from_current.total + from_comparator.total
+                for kind, (from_current, from_comparator) in sums.items()}
+    current_sum, comparator_sum = sums["period"]
+    r1 = r1_variance(current["period"])
     f_osc = 1 / ramp.period
     density = density_at(current_vectors["frequency"], current_vectors["onoise_spectrum"] ** 2, f_osc)
-    input_noise = np.sqrt(comparator_sum.total / 2) * ramp.slope
 
-    print("# Estimate from .noise at the 0.10 V operating point. ngspice has no periodic")
-    print("# noise analysis and its devices are silent in transient, so no run measures it.")
-    print("# Period jitter is the rms difference of adjacent periods over sqrt(2). Flicker")
-    print("# slower than a period moves adjacent periods alike and is left out as a slow")
-    print("# frequency wander, which the counter's gate averages.")
+    print("# Estimates from .noise at the 0.10 V operating point. ngspice has no periodic")
+    print("# noise analysis and its devices are silent in transient, so no run measures them.")
+    print(f"# Period jitter is the rms deviation of one period from the mean period over a "
+          f"{RECORD:g} s record")
+    print(f"# ({RECORD / ramp.period:.0f} periods), flicker included. Cycle jitter is the rms "
+          f"difference of adjacent")
+    print("# periods over sqrt(2), in which flicker slower than a period cancels. Code noise is")
+    print(f"# the rms deviation of one code of the {GATE_PERIODS}-period gate at "
+          f"{CLOCK * 1e-6:g} MHz from the mean code")
+    print("# over the record, flicker included and the count quantisation at the gate edges not.")
     print(f"# ramp {ramp.current * 1e6:.3f} uA into {ramp.cap * 1e12:.3f} pF, slope "
           f"{ramp.slope * 1e-6:.4f} V/us, period {ramp.period * 1e6:.4f} us with "
           f"{LOOP_DELAY * 1e9:.0f} ns loop delays")
-    print(f"# current     white {np.sqrt(current_sum.white) * 1e9:.4f} ns, "
-          f"flicker {np.sqrt(current_sum.flicker) * 1e9:.4f} ns rms")
-    print(f"# comparator  white {np.sqrt(comparator_sum.white) * 1e9:.4f} ns, "
-          f"flicker {np.sqrt(comparator_sum.flicker) * 1e9:.4f} ns rms")
+    for kind, (from_current, from_comparator) in sums.items():
+        print(f"# {kind:6s} current white {np.sqrt(from_current.white) * 1e9:8.4f} ns, flicker "
+              f"{np.sqrt(from_current.flicker) * 1e9:8.4f} ns; comparator white "
+              f"{np.sqrt(from_comparator.white) * 1e9:8.4f} ns, flicker "
+              f"{np.sqrt(from_comparator.flicker) * 1e9:8.4f} ns rms")
     print(f"# comparator gain {gain:.0f} at cmp1 {values['output']:.3f} V, input "
           f"{values['crossing'] * 1e3:.3f} mV, noise bandwidth "
           f"{noise_bandwidth(comparator_vectors, gain) * 1e-6:.1f} MHz")
     print(f"# R1 holds {100 * r1 / current_sum.total:.2f} % of the current part")
-    for name, pct in ranked(current, variance, lambda instance: instance.split(".")[0]):
+    total = variance["period"]
+    for name, pct in ranked(current["period"], total, lambda instance: instance.split(".")[0]):
         if pct < 0.01:
             break
-        print(f"# block       {name:44s} {pct:6.2f} % of the variance, current")
-    for name, pct in ranked(current, variance)[:CONTRIBUTORS]:
-        print(f"# contributor {name:44s} {pct:6.2f} % of the variance, current")
-    for name, pct in ranked(comparator, variance, lambda instance: label(instance, described))[:CONTRIBUTORS]:
-        print(f"# contributor {name:44s} {pct:6.2f} % of the variance, comparator")
+        print(f"# block       {name:44s} {pct:6.2f} % of the period variance, current")
+    for name, pct in ranked(current["period"], total)[:CONTRIBUTORS]:
+        print(f"# contributor {name:44s} {pct:6.2f} % of the period variance, current")
+    for name, pct in ranked(comparator["period"], total,
+                            lambda instance: label(instance, described))[:CONTRIBUTORS]:
+        print(f"# contributor {name:44s} {pct:6.2f} % of the period variance, comparator")
 
     print(f"f_estimate_mhz = {f_osc * 1e-6:.5f}")
     print(f"ich_noise_pa_rthz = {np.sqrt(density) * 1e12:.4f}")
     print(f"current_jitter_ns = {np.sqrt(current_sum.total) * 1e9:.4f}")
-    print(f"comparator_noise_uv = {input_noise * 1e6:.2f}")
+    print(f"comparator_noise_uv = {input_noise(comparator_vectors, gain) * 1e6:.2f}")
     print(f"comparator_jitter_ns = {np.sqrt(comparator_sum.total) * 1e9:.4f}")
-    print(f"r1_share_pct = {100 * r1 / variance:.3f}")
-    print(f"jitter_ns = {np.sqrt(variance) * 1e9:.4f}")
-    print(f"jitter_pct = {jitter_pct(variance, ramp.period):.5f}")
+    print(f"r1_share_pct = {100 * r1 / total:.3f}")
+    print(f"jitter_ns = {np.sqrt(total) * 1e9:.4f}")
+    print(f"jitter_pct = {jitter_pct(total, ramp.period):.5f}")
+    print(f"cycle_jitter_pct = {jitter_pct(variance['cycle'], ramp.period):.5f}")
+    print(f"code_noise_counts = {code_counts(variance['gate']):.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (JitterError, KeyError, OSError) as error:
+    except (JitterError, NetlistError, WaveformError, KeyError, OSError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,15 +1,6 @@
 # ==============================================================================
-# waveform.py  Reader for ngspice wrdata tables
+# waveform.py  Readers for ngspice wrdata tables and raw files
 # ==============================================================================
-
-"""Read tables that ngspice writes with ``wrdata`` after ``set wr_singlescale``
-and ``set wr_vecnames``.
-
-The first line holds the vector names and every further line one row of
-numbers, scale (time or frequency) first. A complex vector is written as two
-columns under the same name, real part first, and is returned as one complex
-array.
-"""
 
 from pathlib import Path
 
@@ -17,9 +8,12 @@ import numpy as np
 
 
 class WaveformError(Exception):
-    """A wrdata file that is missing, empty or not a clean table."""
+    """An output file that is missing, empty or not clean."""
 
 
+# ------------------------------------------------------------------------------
+# wrdata tables
+# ------------------------------------------------------------------------------
 class Waveform:
     """Named vectors of one wrdata table, indexable by name."""
 
@@ -72,7 +66,13 @@ def _columns(names):
 
 
 def read_wrdata(path):
-    """Return a Waveform holding every vector of a wrdata file."""
+    """Return a Waveform holding every vector of a wrdata file, written after
+    ``set wr_singlescale`` and ``set wr_vecnames``.
+
+    The first line holds the vector names and every further line one row of
+    numbers, scale first. A complex vector is written as two columns under the
+    same name, real part first, and is returned as one complex array.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -132,3 +132,72 @@ def _is_number(word):
     except ValueError:
         return False
     return True
+
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+def read_raw(path):
+    """Vectors of a real ngspice raw file, ASCII or binary, by name."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: no such file") from None
+    except OSError as error:
+        raise WaveformError(f"{path}: {error.strerror}") from None
+
+    header = {}
+    names = []
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise WaveformError(f"{path}: the header ends before the values")
+        line = data[position:end].decode(errors="replace")
+        position = end + 1
+        if line.startswith(("Binary:", "Values:")):
+            kind = line.strip().rstrip(":")
+            break
+        if line.startswith("\t") and "Variables" in header:
+            fields = line.split()
+            if len(fields) < 3 or not fields[0].isdigit() or int(fields[0]) != len(names):
+                raise WaveformError(f"{path}: bad variable line {line!r}")
+            names.append(fields[1])
+            continue
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise WaveformError(f"{path}: the header lacks the variable or point count") from None
+    if "complex" in header.get("Flags", ""):
+        raise WaveformError(f"{path}: complex values, where a real file is read")
+    if count != len(names) or count < 2 or points < 2:
+        raise WaveformError(f"{path}: {len(names)} variables listed, {count} declared, {points} points")
+    if len(set(names)) != len(names):
+        raise WaveformError(f"{path}: a variable is listed twice")
+
+    if kind == "Binary":
+        body = data[position:]
+        if len(body) != 8 * count * points:
+            raise WaveformError(f"{path}: {len(body)} bytes of values, {8 * count * points} expected")
+        values = np.frombuffer(body, dtype="<f8")
+    else:
+        tokens = data[position:].decode(errors="replace").split()
+        if len(tokens) != (count + 1) * points:
+            raise WaveformError(f"{path}: {len(tokens)} fields of values, {(count + 1) * points} expected")
+        rows = [tokens[i:i + count + 1] for i in range(0, len(tokens), count + 1)]
+        if [row[0] for row in rows] != [str(point) for point in range(points)]:
+            raise WaveformError(f"{path}: points missing or out of order")
+        try:
+            values = np.array([float(token) for row in rows for token in row[1:]])
+        except ValueError as error:
+            raise WaveformError(f"{path}: {error}") from None
+
+    table = values.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: the values hold nan or inf")
+    return {name: table[:, column].copy() for column, name in enumerate(names)}

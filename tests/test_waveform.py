@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_waveform.py  Tests of the wrdata reader
+# test_waveform.py  Tests of the wrdata and raw readers
 # ==============================================================================
 
 from pathlib import Path
@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ledra.waveform import WaveformError, read_wrdata
+from ledra.waveform import WaveformError, read_raw, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -76,3 +76,52 @@ def test_nan_in_table(tmp_path):
     path.write_text(" time v(a)\n 0.0 0.0\n 1e-9 nan\n")
     with pytest.raises(WaveformError, match="nan"):
         read_wrdata(path)
+
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+
+def test_raw_case_read():
+    vectors = read_raw(CASES / "jitter_noise_ok.raw")
+    assert len(vectors) == 8
+    assert vectors["frequency"] == pytest.approx([1e2, 1e4, 1e6])
+    assert vectors["onoise_spectrum"] == pytest.approx([5e-12] * 3)
+    flicker = vectors["onoise.m.xdut.xopamp.xload_o.msky130_fd_pr__nfet_01v8_lvt.1overf"]
+    assert flicker == pytest.approx([3e-12, 3e-13, 3e-14])
+
+
+def test_binary_raw_matches_ascii(tmp_path):
+    vectors = read_raw(CASES / "jitter_noise_ok.raw")
+    names = list(vectors)
+    header = ["Title: Ledra jitter", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", "No. Points: 3", "Variables:"]
+    header += [f"\t{i}\t{name}\tvoltage-density" for i, name in enumerate(names)]
+    table = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    path = tmp_path / "noise.raw"
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
+    again = read_raw(path)
+    assert all(again[name] == pytest.approx(vectors[name]) for name in names)
+
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(WaveformError, match="bytes"):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("jitter_noise_truncated.raw", "fields of values"),
+    ("jitter_noise_garbled.raw",   "could not convert"),
+    ("jitter_log_ok.txt",          "header ends"),
+    ("jitter_missing.raw",         "no such file"),
+])
+def test_broken_raw(name, message):
+    with pytest.raises(WaveformError, match=message):
+        read_raw(CASES / name)
+
+
+def test_complex_raw_refused(tmp_path):
+    text = (CASES / "jitter_noise_ok.raw").read_text().replace("Flags: real", "Flags: complex")
+    path = tmp_path / "complex.raw"
+    path.write_text(text)
+    with pytest.raises(WaveformError, match="complex"):
+        read_raw(path)
