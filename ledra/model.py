@@ -20,8 +20,9 @@ class Parameters:
     i_pedestal: float     # pedestal current (A)
     c: float              # timing capacitance with its wiring (F)
     r_on: float           # discharge switch on-resistance (ohm)
-    t_d0: float           # loop delay at an infinite ramp slope (s)
-    t_d1: float           # delay term in 1/sqrt(slope) (s sqrt(V/s))
+    t_loop0: float        # crossing to release at an infinite ramp slope (s)
+    t_loop1: float        # crossing to release, term in 1/sqrt(slope) (s sqrt(V/s))
+    q_inj: float          # charge the switch takes from its capacitor at release (C)
     v_ref: float = 0.5    # comparator threshold (V)
 
     def as_dict(self):
@@ -56,7 +57,13 @@ def channel_current(p, v_in, code=MID_CODE):
 
 
 def loop_delay(p, slope):
-    return p.t_d0 + p.t_d1 / np.sqrt(slope)
+    """Threshold crossing to the release of the other capacitor (s)."""
+    return p.t_loop0 + p.t_loop1 / np.sqrt(slope)
+
+
+def injection_delay(p, current):
+    """Time the ramp spends making up the charge lost at release (s)."""
+    return p.q_inj / np.asarray(current, dtype=float)
 
 
 def half_period(p, current):
@@ -64,7 +71,7 @@ def half_period(p, current):
     if np.any(current <= 0):
         raise ValueError("the channel current must be positive")
     ramp = p.c * (p.v_ref - current * p.r_on) / current
-    return ramp + loop_delay(p, current / p.c)
+    return ramp + loop_delay(p, current / p.c) + injection_delay(p, current)
 
 
 def frequency(p, v_in, code=MID_CODE):
@@ -103,6 +110,7 @@ TYPICAL = Parameters(
     i_pedestal = 1.20573e-6,
     c          = 10.3647e-12,
     r_on       = 37.98,
-    t_d0       = 0.2167e-9,
-    t_d1       = 11.648e-6,
+    t_loop0    = 4.4924e-9,
+    t_loop1    = 4.4631e-6,
+    q_inj      = 28.199e-15,
 )

@@ -109,6 +109,9 @@ def core_deck(header, cells):
               "xosc ich1 ich2 vref active active_b vbcmp fout vdd 0 ledra_osc",
               "cw_ich1 ich1 0 40f", "cw_ich2 ich2 0 40f", "cw_vbcmp vbcmp 0 40f",
               "cfout fout 0 55f",
+              # An ideal current into a held-open capacitor has no DC
+              # solution, so both capacitors start discharged.
+              ".ic v(xosc.c1)=0 v(xosc.c2)=0",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     # the half period is C vref / I with C at its high corner, and four
     # periods after the first hold the three crossings of each capacitor used
@@ -116,7 +119,7 @@ def core_deck(header, cells):
         stop = 5.3 * 2 * 11.2e-12 * 0.5 / current
         lines += [f"alterparam i_set = {current}", "reset",
                   f"tran 1n {stop:.4g}",
-                  f"wrdata core_{index}.txt v(xosc.c1) v(xosc.c2) v(vref)",
+                  f"wrdata core_{index}.txt v(xosc.c1) v(xosc.c2) v(vref) v(xosc.q) v(xosc.qb) v(vdd)",
                   "destroy all"]
     lines += [".endc", ".end"]
     return lines
@@ -187,23 +190,36 @@ def dac_figures(folder, v_iin):
     return {"i_lsb": i_lsb, "i_pedestal": -currents[0], "i_code32": currents[32]}
 
 
+def first_after(times, start, what, current):
+    later = times[times > start]
+    if later.size == 0:
+        raise MeasureError(f"no {what} after the third crossing at {current * 1e6:.1f} uA")
+    return float(later[0])
+
+
 def core_point(wave, current, v_ref):
-    """C, R_on and t_d of one current, from both halves of the third period."""
+    """C, R_on, loop delay and injected charge of one current, from both halves
+    of the third period."""
     time = wave.scale
+    v_half = float(np.median(wave["v(vdd)"])) / 2
     values = []
-    for ramp, other in (("v(xosc.c2)", "v(xosc.c1)"), ("v(xosc.c1)", "v(xosc.c2)")):
+    for ramp, other, gate in (("v(xosc.c2)", "v(xosc.c1)", "v(xosc.qb)"),
+                              ("v(xosc.c1)", "v(xosc.c2)", "v(xosc.q)")):
         fired = crossings(time, wave[other], v_ref, "rise")
         reached = crossings(time, wave[ramp], v_ref, "rise")
         started = crossings(time, wave[ramp], RAMP_LOW, "rise")
+        released = crossings(time, wave[gate], v_half, "fall")
         if len(fired) < 4:
             raise MeasureError(f"{len(fired)} threshold crossings at {current * 1e6:.1f} uA, 4 needed")
         t_fire = fired[2]
-        t_reach = reached[reached > t_fire][0]
-        t_start = started[started > t_fire][0]
+        t_release = first_after(released, t_fire, f"release of {ramp}", current)
+        t_reach = first_after(reached, t_release, f"{ramp} at vref", current)
+        t_start = first_after(started, t_release, f"{ramp} at {RAMP_LOW} V", current)
         held = float(np.interp(t_fire, time, wave[ramp]))
         capacitance = current * (t_reach - t_start) / (v_ref - RAMP_LOW)
-        delay = (t_reach - t_fire) - capacitance * (v_ref - held) / current
-        values.append((capacitance, held / current, delay))
+        # charge the ramp lacks against a clean start from the held level at release
+        charge = current * (t_reach - t_release) - capacitance * (v_ref - held)
+        values.append((capacitance, held / current, t_release - t_fire, charge))
     return np.mean(values, axis=0)
 
 
@@ -217,11 +233,11 @@ def core_figures(folder):
     capacitance = float(np.mean(points[:, 0]))
     slope = np.array(CORE_CURRENTS) / capacitance
     basis = np.column_stack([np.ones_like(slope), 1 / np.sqrt(slope)])
-    (t_d0, t_d1), *_ = np.linalg.lstsq(basis, points[:, 2], rcond=None)
-    residual = points[:, 2] - basis @ np.array([t_d0, t_d1])
-    return {"c": capacitance, "r_on": float(np.mean(points[:, 1])), "t_d0": float(t_d0),
-            "t_d1": float(t_d1), "points": points.tolist(),
-            "t_d_residual": float(np.max(np.abs(residual)))}
+    (t_loop0, t_loop1), *_ = np.linalg.lstsq(basis, points[:, 2], rcond=None)
+    residual = points[:, 2] - basis @ np.array([t_loop0, t_loop1])
+    return {"c": capacitance, "r_on": float(np.mean(points[:, 1])), "t_loop0": float(t_loop0),
+            "t_loop1": float(t_loop1), "q_inj": float(np.mean(points[:, 3])), "points": points.tolist(),
+            "t_loop_residual": float(np.max(np.abs(residual))), "q_inj_spread": float(np.ptp(points[:, 3]))}
 
 
 # ------------------------------------------------------------------------------
@@ -285,7 +301,8 @@ def main():
     print(f"# mirror output capacitance {c_mirror * 1e15:.1f} fF, in C")
     print("# loop offset of each pair: " + ", ".join(f"{ch} {v * 1e3:.3f} mV" for ch, v in offsets.items()))
     print(f"# code 32 leaves {dac['i_code32'] * 1e9:.2f} nA of DAC current at the mirror input")
-    print(f"# t_d fit residual {core['t_d_residual'] * 1e9:.3f} ns over {len(CORE_CURRENTS)} currents")
+    print(f"# t_loop fit residual {core['t_loop_residual'] * 1e9:.3f} ns, q_inj spread "
+          f"{core['q_inj_spread'] * 1e15:.2f} fC over {len(CORE_CURRENTS)} currents")
     print(f"r1_kohm = {parameters.r1 / 1e3:.4f}")
     print(f"v_os_mv = {parameters.v_os * 1e3:.4f}")
     print(f"k_m = {parameters.k_m:.5f}")
@@ -293,9 +310,15 @@ def main():
     print(f"i_pedestal_ua = {parameters.i_pedestal * 1e6:.5f}")
     print(f"c_pf = {parameters.c * 1e12:.4f}")
     print(f"r_on_ohm = {parameters.r_on:.2f}")
-    print(f"# t_d = {parameters.t_d0 * 1e9:.3f} ns + {parameters.t_d1 * 1e6:.3f} ns sqrt(V/us) / sqrt(slope in V/us)")
-    for level, current in zip(INPUTS, model.channel_current(parameters, np.array(INPUTS))):
-        print(f"t_d_ns = {model.loop_delay(parameters, current / parameters.c) * 1e9:.4f}")
+    print("# t_loop1 is the slope term at 1 V/us")
+    print(f"t_loop0_ns = {parameters.t_loop0 * 1e9:.4f}")
+    print(f"t_loop1_ns = {parameters.t_loop1 * 1e6:.4f}")
+    print(f"q_inj_fc = {parameters.q_inj * 1e15:.3f}")
+    currents = model.channel_current(parameters, np.array(INPUTS))
+    for current in currents:
+        print(f"t_loop_ns = {model.loop_delay(parameters, current / parameters.c) * 1e9:.4f}")
+    for current in currents:
+        print(f"t_inj_ns = {model.injection_delay(parameters, current) * 1e9:.4f}")
     print(f"f_fs_mhz = {measured[-1] / 1e6:.6f}")
     print(f"error_pct = {error_pct(predicted, measured):.4f}")
 

@@ -78,7 +78,9 @@ def report(records, source):
              "transistors are the whole channel in the same run, channel A at code 32.", "",
              "1. Parameters", "-------------", "",
              "The table gives the parameters of each corner. C holds the core's timing node, its",
-             "wiring and the mirror output, and t_d is given at the ramps of 0.10 and 0.45 V.", ""]
+             "wiring and the mirror output. t_loop runs from a crossing to the release of the other",
+             "capacitor and is given at the ramps of 0.10 and 0.45 V, and q_inj is the charge the",
+             "discharge switch takes from its capacitor at release.", ""]
     rows = []
     for corner in corners:
         p = records[corner]["model"]
@@ -86,9 +88,9 @@ def report(records, source):
         delays = model.loop_delay(p, slopes) * 1e9
         rows.append([corner, f"{p.r1 / 1e3:.3f}", f"{p.v_os * 1e3:.3f}", f"{p.k_m:.4f}", f"{p.i_lsb * 1e9:.2f}",
                      f"{p.i_pedestal * 1e6:.4f}", f"{p.c * 1e12:.3f}", f"{p.r_on:.1f}",
-                     f"{delays[0]:.2f}", f"{delays[1]:.2f}"])
+                     f"{delays[0]:.2f}", f"{delays[1]:.2f}", f"{p.q_inj * 1e15:.1f}"])
     lines += table(["Corner", "R1 (kOhm)", "V_os (mV)", "k_m", "I_LSB (nA)", "pedestal (uA)", "C (pF)",
-                    "R_on (Ohm)", "t_d 0.10 V (ns)", "t_d 0.45 V (ns)"], rows)
+                    "R_on (Ohm)", "t_loop 0.10 V (ns)", "t_loop 0.45 V (ns)", "q_inj (fC)"], rows)
 
     lines += ["2. Agreement with the transistors", "---------------------------------", "",
               "The table gives model minus transistors at the five inputs, in % of full scale. The",

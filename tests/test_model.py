@@ -9,12 +9,13 @@ import pytest
 
 from ledra import model
 from ledra.measure import MeasureError
-from ledra.model_bench import RAMP_LOW, core_point, dac_figures, error_pct, harmonic_ratio
+from ledra.model_bench import (CORE_CURRENTS, RAMP_LOW, core_figures, core_point, dac_figures, error_pct,
+                               harmonic_ratio)
 from ledra.waveform import WaveformError, read_wrdata
 
 # 10 uA at 0.3 V, a pedestal cancelled at code 32, no switch and no delay
 IDEAL = model.Parameters(r1=30e3, v_os=0.0, k_m=1.0, i_lsb=37.5e-9, i_pedestal=32 * 37.5e-9,
-                         c=10e-12, r_on=0.0, t_d0=0.0, t_d1=0.0)
+                         c=10e-12, r_on=0.0, t_loop0=0.0, t_loop1=0.0, q_inj=0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -28,23 +29,33 @@ def test_ideal_channel_is_current_over_twice_c_vref():
 
 def test_each_term_moves_the_right_way():
     base = model.frequency(IDEAL, 0.30)
-    assert model.frequency(replace(IDEAL, t_d0=10e-9), 0.30) == pytest.approx(1 / (1e-6 + 20e-9))
+    assert model.frequency(replace(IDEAL, t_loop0=10e-9), 0.30) == pytest.approx(1 / (1e-6 + 20e-9))
+    assert model.frequency(replace(IDEAL, q_inj=100e-15), 0.30) == pytest.approx(1 / (1e-6 + 20e-9))
     assert model.frequency(replace(IDEAL, r_on=1e3), 0.30) == pytest.approx(10e-6 / (2 * 10e-12 * 0.49))
     assert model.frequency(replace(IDEAL, v_os=3e-3), 0.30) == pytest.approx(base * 0.99)
     assert model.frequency(IDEAL, 0.30, 40) == pytest.approx(base * (10e-6 + 8 * 37.5e-9) / 10e-6)
     assert model.frequency(IDEAL, 0.30, 24) < base
 
 
-def test_delay_follows_the_slope():
-    p = replace(IDEAL, t_d1=1e-6)
-    assert model.loop_delay(p, 1e6) == pytest.approx(1e-9)
-    assert model.loop_delay(p, 4e6) == pytest.approx(0.5e-9)
+def test_loop_delay_follows_the_root_of_the_slope():
+    p = replace(IDEAL, t_loop0=2e-9, t_loop1=1e-6)
+    assert model.loop_delay(p, 1e6) == pytest.approx(3e-9)
+    assert model.loop_delay(p, 4e6) == pytest.approx(2.5e-9)
+
+
+def test_injected_charge_costs_time_in_one_over_the_current():
+    p = replace(IDEAL, q_inj=20e-15)
+    assert model.injection_delay(p, 2e-6) == pytest.approx(10e-9)
+    assert model.injection_delay(p, 4e-6) == pytest.approx(5e-9)
+    # 1 uA on 10 pF ramps at 1e5 V/s, a loop term of 3.16 ns
+    both = replace(p, t_loop1=1e-6)
+    assert model.half_period(both, 1e-6) == pytest.approx(5e-6 + 20e-9 + 1e-6 / np.sqrt(1e5))
 
 
 def test_ideal_channel_has_no_inl_and_delay_bows_it():
     inputs = np.arange(0.10, 0.451, 0.05)
     assert model.endpoint_inl_pct(IDEAL, inputs) == pytest.approx(0.0, abs=1e-9)
-    bowed = replace(IDEAL, t_d0=15e-9)
+    bowed = replace(IDEAL, t_loop0=15e-9)
     f = model.frequency(bowed, inputs)
     line = f[0] + (f[-1] - f[0]) * (inputs - 0.10) / 0.35
     assert model.endpoint_inl_pct(bowed, inputs) == pytest.approx(np.max(np.abs(f - line)) / f[-1] * 100)
@@ -56,8 +67,15 @@ def test_bad_inputs_fail():
         model.frequency(IDEAL, 0.30, 64)
     with pytest.raises(ValueError):
         model.frequency(IDEAL, -0.2)
-    with pytest.raises(ValueError, match="t_d1"):
-        model.Parameters.from_dict({k: v for k, v in IDEAL.as_dict().items() if k != "t_d1"})
+    for name in ("t_loop1", "q_inj"):
+        with pytest.raises(ValueError, match=name):
+            model.Parameters.from_dict({k: v for k, v in IDEAL.as_dict().items() if k != name})
+    with pytest.raises(ValueError):
+        model.Parameters.from_dict({**IDEAL.as_dict(), "q_inj": "28 fC"})
+
+
+def test_parameters_survive_a_round_trip():
+    assert model.Parameters.from_dict(model.TYPICAL.as_dict()) == model.TYPICAL
 
 
 def test_typical_set_gives_full_scale_near_1_5_mhz():
@@ -78,36 +96,78 @@ def test_mirror_ratio_is_the_ramp_mean_of_one_over_k():
 
 
 class Ramps:
-    """Two capacitors ramping in turn, each past vref until the delay ends:
-    C, R_on and t_d known."""
+    """Two capacitors ramping in turn, with C, R_on, the crossing-to-release
+    delay and the charge lost at release known. A capacitor runs on past vref
+    until the other one is released, then is held at I R_on."""
 
-    def __init__(self, current, capacitance, r_on, delay, v_ref=0.5, step=0.5e-9, periods=5):
+    def __init__(self, current, capacitance, r_on, loop, charge, v_ref=0.5, vdd=1.8, step=0.5e-9,
+                 periods=5):
         held = current * r_on
-        ramp = capacitance * (v_ref - held) / current
-        half = ramp + delay
+        half = loop + (capacitance * (v_ref - held) + charge) / current
         time = np.arange(0, 2 * half * periods, step)
-        phase = np.mod(time, 2 * half)
-        first = np.where(phase < half, held + current / capacitance * phase, held)
-        shifted = np.mod(time - half, 2 * half)
-        second = np.where((time >= half) & (shifted < half), held + current / capacitance * shifted, held)
         self.scale = time
-        self.vectors = {"v(xosc.c1)": first, "v(xosc.c2)": second}
+        self.vectors = {"v(vref)": np.full_like(time, v_ref), "v(vdd)": np.full_like(time, vdd)}
+        for index, (node, gate) in enumerate((("v(xosc.c1)", "v(xosc.q)"), ("v(xosc.c2)", "v(xosc.qb)"))):
+            # time since this capacitor's release, negative while it is held
+            since = np.mod(time - index * half + half, 2 * half) - half
+            ramp = held - charge / capacitance + current / capacitance * since
+            self.vectors[node] = np.where(since >= 0, ramp, held)
+            # a straight gate edge two steps long, at mid-supply on the release
+            self.vectors[gate] = vdd * np.clip(0.5 - since / (2 * step), 0.0, 1.0)
 
     def __getitem__(self, name):
         return self.vectors[name]
 
+    def write(self, path, names=("v(xosc.c1)", "v(xosc.c2)", "v(vref)", "v(xosc.q)", "v(xosc.qb)", "v(vdd)")):
+        table = np.column_stack([self.scale] + [self.vectors[name] for name in names])
+        np.savetxt(path, table, fmt="%.10e", header=" ".join(("time", *names)), comments="")
 
-def test_core_point_recovers_c_r_on_and_delay():
-    capacitance, r_on, delay = core_point(Ramps(10e-6, 10.3e-12, 40.0, 12e-9), 10e-6, 0.5)
-    assert capacitance == pytest.approx(10.3e-12, rel=1e-3)
-    assert r_on == pytest.approx(40.0, rel=1e-2)
-    assert delay == pytest.approx(12e-9, abs=0.2e-9)
+
+def test_core_point_recovers_c_r_on_delay_and_charge():
+    capacitance, r_on, loop, charge = core_point(Ramps(10e-6, 10.3e-12, 40.0, 12e-9, 28e-15), 10e-6, 0.5)
+    assert capacitance == pytest.approx(10.3e-12, rel=1e-4)
+    assert r_on == pytest.approx(40.0, rel=1e-3)
+    assert loop == pytest.approx(12e-9, abs=0.01e-9)
+    assert charge == pytest.approx(28e-15, rel=1e-3)
     assert RAMP_LOW < 0.5
+
+
+def test_core_point_keeps_the_sign_of_the_charge():
+    _, _, loop, charge = core_point(Ramps(5e-6, 10e-12, 40.0, 8e-9, -10e-15), 5e-6, 0.5)
+    assert loop == pytest.approx(8e-9, abs=0.01e-9)
+    assert charge == pytest.approx(-10e-15, rel=1e-3)
 
 
 def test_core_point_needs_four_crossings():
     with pytest.raises(MeasureError):
-        core_point(Ramps(10e-6, 10e-12, 40.0, 12e-9, periods=1), 10e-6, 0.5)
+        core_point(Ramps(10e-6, 10e-12, 40.0, 12e-9, 28e-15, periods=1), 10e-6, 0.5)
+
+
+def test_core_point_needs_the_switch_gates(tmp_path):
+    ramps = Ramps(10e-6, 10e-12, 40.0, 12e-9, 28e-15)
+    ramps.write(tmp_path / "core_0.txt", ("v(xosc.c1)", "v(xosc.c2)", "v(vref)", "v(vdd)"))
+    with pytest.raises(WaveformError, match="xosc.q"):
+        core_point(read_wrdata(tmp_path / "core_0.txt"), 10e-6, 0.5)
+    ramps.vectors["v(xosc.qb)"] = np.full_like(ramps.scale, 1.8)
+    with pytest.raises(MeasureError, match="release"):
+        core_point(ramps, 10e-6, 0.5)
+
+
+def test_core_figures_split_the_loop_delay_from_the_charge(tmp_path):
+    t_loop0, t_loop1, q_inj, capacitance = 4.5e-9, 4.5e-6, 28e-15, 10.27e-12
+    for index, current in enumerate(CORE_CURRENTS):
+        loop = t_loop0 + t_loop1 / np.sqrt(current / capacitance)
+        Ramps(current, capacitance, 38.0, loop, q_inj, step=1e-9, periods=4.2).write(tmp_path / f"core_{index}.txt")
+    figures = core_figures(tmp_path)
+    assert figures["c"] == pytest.approx(capacitance, rel=1e-4)
+    assert figures["r_on"] == pytest.approx(38.0, rel=1e-3)
+    assert figures["t_loop0"] == pytest.approx(t_loop0, abs=0.01e-9)
+    assert figures["t_loop1"] == pytest.approx(t_loop1, rel=1e-3)
+    assert figures["q_inj"] == pytest.approx(q_inj, rel=1e-3)
+    assert figures["t_loop_residual"] < 0.01e-9
+    (tmp_path / "core_2.txt").write_text("time v(xosc.c1)\n0.0 abc\n")
+    with pytest.raises(WaveformError):
+        core_figures(tmp_path)
 
 
 def write_dac(folder, code, slope_na_per_v, current_na):
