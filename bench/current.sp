@@ -34,13 +34,14 @@ vsel1  sel1_s  0 0
 .csparam stop_settle  = 1
 .csparam stop_count   = 3
 
-* The kit-cell counter costs about a core-minute for each microsecond
-* simulated at the default truncation-error tolerance, and twice that at the
-* trtol=1 of the transfer testbench, so this deck keeps the default. Both
-* frequencies of the clock pull are taken under the same setting. Gear
-* integration, because trapezoidal ringing on the latch at 2 ns skipped a ramp.
-* The step is held to 1 ns, because at 2 ns the kit-cell counter missed its
-* loads and gave wrong codes.
+* The default truncation-error tolerance is kept, since the supply current
+* and the clock pull do not move with it, and both frequencies of the clock
+* pull are taken under the same setting. Gear integration, because
+* trapezoidal ringing on the latch at 2 ns skipped a ramp. The step ceiling
+* comes from the halving test of the Ledra step table: at 1 ns the kit-cell
+* counter loaded a wrong code and the clock seemed to pull f by 0.08 %.
+.param   step = 0.5n
+.csparam step = {step}
 .option klu method=gear
 
 .control
@@ -49,7 +50,7 @@ save i(vsupply) v(fout) v(vdd) v(valid) v(overflow) v(code0) v(code1) v(code2) v
 
 * period, from the start-up
 stop when time > $&t_probe
-tran 1n 1
+tran $&step 1
 let vh = v(vdd)[0]/2
 meas tran t_first_edge when v(fout)=$&vh rise=1
 meas tran t_second when v(fout)=$&vh rise=2
@@ -76,8 +77,10 @@ end
 meas tran overflow_level find v(overflow) at=$&t_sample
 let overflow_flag = overflow_level gt vh
 
-* the gate's edges: the load follows the closing edge by three or four clocks
-let t_look = t_valid - 300n
+* the gate's edges: the code loads three or four clocks after the closing
+* edge and valid follows one clock later, so the closing edge is the one edge
+* in the window below, which is shorter than a period
+let t_look = t_valid - 3/f_count - 0.75*period
 meas tran t_close when v(fout)=$&vh rise=1 td=$&t_look
 let rises = 1
 let t_edge = 0
