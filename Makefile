@@ -232,19 +232,17 @@ system-corners: ctrl digital layout $(VENV_OK)
 	        > build/system/$$1.log 2>&1; head -n 1 build/system/$$1.log' sh {}
 
 # Counter alone over one gate 0 at the full-scale and 0.10 V rates (1.4937
-# and 0.33317 MHz, off the clock's breakpoints) at each corner, at the step of
-# each corner's halving test
-COUNTER_STEP_tt      := 1n
-COUNTER_STEP_ss_cold := 0.25n
-COUNTER_STEP_ss_hot  := 0.5n
-COUNTER_STEP_ff_hot  := 0.25n
-COUNTER_RATES        := 1.4937e6 0.33317e6
-
-COUNTER_RUNS := $(foreach corner,tt ss_cold ss_hot ff_hot,$(foreach rate,$(COUNTER_RATES),$(corner):$(COUNTER_STEP_$(corner)):$(rate)))
+# and 0.33317 MHz, off the clock's breakpoints) at each corner, at the
+# 0.25 ns step of the counter rows. 1 ns at tt and 0.5 ns at ss_hot passed
+# the halving test at 6.5 MHz but gave wrong codes at 1.49 MHz (Ledra
+# integration step).
+COUNTER_STEP  := 0.25n
+COUNTER_RATES := 1.4937e6 0.33317e6
+COUNTER_RUNS  := $(foreach corner,tt ss_cold ss_hot ff_hot,$(foreach rate,$(COUNTER_RATES),$(corner):$(COUNTER_STEP):$(rate)))
 
 counter-gates: digital $(VENV_OK)
 	@mkdir -p build/counter-gates
 	printf '%s\n' $(COUNTER_RUNS) | xargs -P $(JOBS) -I {} sh -c 'IFS=:; set -- $$1; \
 	    signoff sim bench/system.toml counter --corner $$1 --at step=$$2 --at f_osc=$$3 \
-	        --out build/counter-gates/$$1_$$3 > build/counter-gates/$$1_$$3.log 2>&1; \
-	    head -n 1 build/counter-gates/$$1_$$3.log' sh {}
+	        --out build/counter-gates/$$1_$$3_$$2 > build/counter-gates/$$1_$$3_$$2.log 2>&1; \
+	    head -n 1 build/counter-gates/$$1_$$3_$$2.log' sh {}

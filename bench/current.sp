@@ -38,9 +38,9 @@ vsel1  sel1_s  0 0
 * and the clock pull do not move with it, and both frequencies of the clock
 * pull are taken under the same setting. Gear integration, because
 * trapezoidal ringing on the latch at 2 ns skipped a ramp. The step ceiling
-* comes from the halving test of the Ledra step table: at 1 ns the kit-cell
-* counter loaded a wrong code and the clock seemed to pull f by 0.08 %.
-.param   step = 0.5n
+* comes from the halving test of the Ledra step table: at 0.5 ns the kit-cell
+* counter loaded 220 for 213.4 clk periods, at 0.25 ns 214.
+.param   step = 0.25n
 .csparam step = {step}
 .option klu method=gear
 

@@ -11,6 +11,15 @@ class WaveformError(Exception):
     """An output file that is missing, empty or not clean."""
 
 
+def _contents(path):
+    try:
+        return path.read_bytes()
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: no such file") from None
+    except OSError as error:
+        raise WaveformError(f"{path}: {error.strerror}") from None
+
+
 # ------------------------------------------------------------------------------
 # wrdata tables
 # ------------------------------------------------------------------------------
@@ -74,12 +83,7 @@ def read_wrdata(path):
     same name, real part first, and is returned as one complex array.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: no such file") from None
-    except OSError as error:
-        raise WaveformError(f"{path}: {error.strerror}") from None
+    text = _contents(path).decode(errors="replace")
 
     lines = [(number, line) for number, line in
              enumerate(text.splitlines(), start=1) if line.strip()]
@@ -140,12 +144,7 @@ def _is_number(word):
 def read_raw(path):
     """Vectors of a real ngspice raw file, ASCII or binary, by name."""
     path = Path(path)
-    try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: no such file") from None
-    except OSError as error:
-        raise WaveformError(f"{path}: {error.strerror}") from None
+    data = _contents(path)
 
     header = {}
     names = []
