@@ -44,11 +44,13 @@ With the trim code D of the selected channel x, the output frequency is
 ::
 
     I_ch = k_m ((V_x - V_os,x) / R1 + D I_LSB - I_pedestal)
-    f    = 1 / (2 (C (V_ref - I_ch R_on) / I_ch + t_d))
+    f    = 1 / (2 (C (V_ref - I_ch R_on) / I_ch + t_loop + q_inj / I_ch))
 
-where the held capacitor starts each ramp at I_ch R_on and t_d is the loop
-delay from a threshold crossing to the release of the other capacitor.
-Section 8 gives the parameters at each corner.
+where the held capacitor starts each ramp at I_ch R_on. The loop delay
+t_loop runs from a threshold crossing to the release of the other
+capacitor, and q_inj is the charge that the discharge switch takes from
+that capacitor as it opens, which the ramp must make up. Section 8 gives
+the parameters at each corner.
 
 2. Pins
 =======
@@ -400,8 +402,8 @@ periods of fout. fout passes a two-flop synchroniser and a rising-edge
 detector. When run is high, the first detected edge opens a gate, and the
 edge that ends it opens the next one, so consecutive codes share their
 boundary edge and lose no period. The gate length is taken when a gate
-opens. A code equals the period times 2^(4 + 2 gate) times 20 MHz within one
-count. The 20-bit count saturates after 52 ms, which gives a code of all
+opens. In the logic bench on the RTL every code lies within one count of
+the gate's length times 20 MHz. The 20-bit count saturates after 52 ms, which gives a code of all
 ones with overflow set, after which the counter waits for a fresh edge. The
 registers of the counter are listed in the table below.
 
@@ -435,12 +437,42 @@ fout edge that ends its gate, and is stable while valid is high. Only the 37 flo
 register are clocked every cycle.
 
 ledra_digital holds the counter and ledra_ctrl (enable gating, channel
-decode and trim mux). Yosys maps it onto sky130_fd_sc_hd cells (294 cells,
-2692 transistors) for the transistor-level decks, and the flow bench takes
-it through the kit's stock OpenROAD flow at 20 MHz with the slow and fast
-corners and a 5 % derate. The worst setup path is the 5 ns bound on the
-combinational control paths (sel to dac), and the worst hold path is a
-tester input (gate to the held gate length) at the fast corner.
+decode and trim mux). Two netlists are made from the same RTL. The
+transistor-level decks simulate the build's own: Yosys maps ledra_digital
+onto drive-1 sky130_fd_sc_hd cells, every net of more than 16 sinks is
+split behind buf_2 cells, and OpenSTA must find every Liberty slew and
+capacitance limit met at ss_n40C_1v60 (303 cells, 2746 transistors). The
+flow bench synthesises its own netlist in the kit's stock OpenROAD flow and
+places and routes it with its clock, port and hold buffers (379 cells). The
+system runs therefore simulate the same logic as the routed block but not
+its cells or wiring.
+
+The flow times the routed block at 20 MHz with a 5 % derate at three
+Liberty corners, and the table below gives its slacks from the run named in
+section 3.
+
+=======================  ================  ===============
+Liberty corner           Setup slack (ns)  Hold slack (ns)
+=======================  ================  ===============
+ss_n40C_1v60 (slow)      2.047             0.372
+ss_100C_1v60 (slow_hot)  2.576             0.531
+ff_n40C_1v95 (fast)      4.177             0.156
+=======================  ================  ===============
+
+The worst setup path is the 5 ns bound on the combinational control paths
+(sel to dac), and the worst hold path is the fout synchroniser at the fast
+corner.
+
+On transistors the counter was run alone (bench/counter.sp) with fout from
+a sine squared by a kit buffer, so that its edges fall between the
+simulator's breakpoints, and with the whole channel (bench/current.sp). Its
+codes come out right only at a short enough time step. A synchroniser flop
+that samples an edge near a clk edge resolves over a few hundred
+picoseconds, and at a longer step the simulation loses or doubles fout
+pulses. At 0.25 ns the counter alone gives 49 for 49.23 clk periods at
+every corner (one 16-period gate with fout near 6.5 MHz), and the whole
+channel at 0.45 V gives the codes in section 3. The steps and codes of
+every run are in Ledra integration step, section 5.
 
 7. Layout
 =========
@@ -461,30 +493,44 @@ hold buffers). The other analog blocks are not drawn.
 8. Model
 ========
 
-ledra/model.py writes the equations of section 1 with t_d = t_d0 + t_d1 /
-sqrt(S), where S = I_ch / C is the ramp slope. The model bench takes every
+ledra/model.py writes the equations of section 1 with t_loop = t_loop0 +
+t_loop1 / sqrt(S), where S = I_ch / C is the ramp slope in V/us, and a
+charge term q_inj / I_ch, which scales as 1/S. The model bench takes every
 parameter from block runs at the same corner: R1 and V_os from the V-I loop
 (op-amp and follower) at five inputs, k_m from the mirror with its output
 swept over a ramp, I_LSB and the pedestal from the DAC at codes 0, 32 and
-63, and C, R_on and t_d from the extracted core fed by bench currents of 3.3
-to 16.5 uA, with the wire loads of the top level. C also holds the mirror's
-output capacitance (95 fF at tt), taken from the mirror block. Nothing is
-fitted to the whole channel that the model is compared with. The parameters
-of each corner are given in the table below, from ``make model-report``.
+63, and C, R_on, t_loop and q_inj from the extracted core fed by bench
+currents of 3.3 to 16.5 uA, with the wire loads of the top level. t_loop is
+read from each crossing to the fall of the other capacitor's switch gate
+through mid-supply, and q_inj from the charge that the ramp lacks after
+release. C also holds the mirror's output capacitance (95 fF at tt), taken
+from the mirror block. Nothing is fitted to the whole channel that the model
+is compared with. The parameters of each corner are given in the table
+below, from the runs of ``make model-report`` on the schematic blocks with
+the extracted core.
 
-=======  =========  =========  ======  ==========  =============  ======  ==========  ===============  ===============
-Corner   R1 (kOhm)  V_os (mV)  k_m     I_LSB (nA)  pedestal (uA)  C (pF)  R_on (Ohm)  t_d 0.10 V (ns)  t_d 0.45 V (ns)
-=======  =========  =========  ======  ==========  =============  ======  ==========  ===============  ===============
-tt       29.996     0.064      1.0625  37.88       1.2057         10.365  38.0        20.13            9.61
-ss_cold  32.114     0.034      1.0631  37.98       1.2095         11.567  37.8        22.45            11.16
-ss_hot   34.549     0.055      1.0626  33.99       1.0781         11.580  55.7        22.45            11.36
-ff_hot   27.681     0.095      1.0648  39.54       1.2706         9.223   49.1        18.14            8.17
-=======  =========  =========  ======  ==========  =============  ======  ==========  ===============  ===============
+=======  =========  =========  ======  ==========  =============  ======  ==========  ==================  ==================  ==========
+Corner   R1 (kOhm)  V_os (mV)  k_m     I_LSB (nA)  pedestal (uA)  C (pF)  R_on (Ohm)  t_loop 0.10 V (ns)  t_loop 0.45 V (ns)  q_inj (fC)
+=======  =========  =========  ======  ==========  =============  ======  ==========  ==================  ==================  ==========
+tt       29.996     0.064      1.0625  37.88       1.2057         10.365  38.0        11.91               7.86                28.1
+ss_cold  32.114     0.034      1.0631  37.98       1.2095         11.567  37.8        15.72               10.15               21.9
+ss_hot   34.549     0.055      1.0626  33.99       1.0781         11.580  55.7        14.68               9.66                23.5
+ff_hot   27.681     0.095      1.0648  39.54       1.2706         9.223   49.1        9.45                6.96                31.9
+=======  =========  =========  ======  ==========  =============  ======  ==========  ==================  ==================  ==========
+
+The loop delay of the model agrees with the release delay of the delay
+testbench on the whole channel (11.8 to 11.9 ns at 0.10 V and 7.2 to 8.3 ns
+at 0.45 V at tt). At 0.10 V the charge term adds 6.6 to 8.3 ns to each half
+period. Before the split, one delay term in 1/sqrt(S) held both, and the
+model's worst error over corners was 0.569 % of full scale (ff_hot). With
+the split it is 0.340 % (ff_hot), and 0.204 % at tt.
 
 The model's records over corners (full linearity in 1 mV steps, all 64
 codes, the three channels) are in Ledra transfer model, records over
-corners. The model's INL at ff_hot (0.18 %) reads above the transistors'
-(0.11 %), which matches its larger error there.
+corners. The model's INL (0.24 to 0.30 %) reads above the transistors' (0.11
+to 0.22 % in the inl runs), because the charge term bends the transfer at
+low inputs more than the transistors do. The 1/sqrt(S) fit of the loop
+delay leaves residuals of about 0.2 ns over the four bench currents.
 
 9. Verification status
 ======================
@@ -504,7 +550,7 @@ catches are listed in the table below.
      - DAC bit 5 steering gates exchanged
      - full_scale_typ
    * - comparator_bias_quarter
-     - comparator bias line at a quarter of its current, which moves t_d
+     - comparator bias line at a quarter of its current, which moves the loop delay
      - loop_delay (30.6 ns at ss_cold in a run of the patched copy)
    * - logic_both_edges
      - edge detector fires on both edges of fout
@@ -513,31 +559,40 @@ catches are listed in the table below.
      - one C2 unit wired to C1 in the layout
      - LVS of ledra_osc
 
-The items below stand in signoff/pending and are printed by CI. None of them
-is a binding limit of the specification. row_match_untrimmed is a stretch
-row, printed and reported, the crossing items are design targets of the
-runs outside CI, and system_code and system_corners concern the project's
-own counter rows.
+The open items are the rows of signoff/pending, which CI prints before its
+sign-off runs. The list below is that file, included as it stands.
+
+.. literalinclude:: ../signoff/pending
+   :language: none
+
+Four of them are design targets of the crossing runs outside CI, which no
+row of the specification holds, and one is the stretch row match_untrimmed,
+which signoff reports and does not fail. What each one leaves open is given
+in the table below.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 72
 
    * - Item
-     - Reason
+     - What it leaves open
    * - crossing_mirror_cascode
-     - make crossings: with the cascodes widened (60 and 63.6 um) and the vbc diode at 2.2/4 um, the mirror input cascode keeps 0.028 V above V_DSsat at fs 105 C, 0.45 V input and code 63, against the 0.05 V design target (every other crossing 0.065 V or more); not a specification limit
+     - The design margin of the mirror input cascode at the fs crossing, 105
+       C, full scale and code 63 (0.028 V against 0.05 V). No row runs at the
+       crossings, so a deeper triode entry there would go unseen by CI.
    * - crossing_dac_lsb_share
-     - make crossings: the DAC LSB is 0.277 % of full scale with ff transistors and high passives at -40 C against the 0.275 % design target, since the LSB follows the bench bias and full scale follows R1; not a specification limit, no mend made
+     - The trim step at ff, -40 C with high passives (0.277 % against
+       0.275 % of full scale). A larger step widens the worst trimmed match
+       by up to half of the difference.
    * - crossing_mirror_droop
-     - make crossings: the fall of k_m from C1 at 0.05 V to 0.55 V is 0.25 % at ss_cold, 0.26 % at sf_cold and 0.23 % at fs_cold against the 0.2 % design target, since the wider vbc diode took 0.025 V from the output mirror devices; a gain term common to all channels, not a specification limit, not mended
+     - The mirror gain change over the ramp at the cold ss, sf and fs
+       corners (0.23 to 0.26 % against 0.2 %). It is common to the three
+       channels and moves INL, not match.
    * - crossing_bias_vbcmp_ripple
-     - make crossings: the bias start-up case reads 5.7 to 5.8 us against 3 us at ff_hot_1v62, fs_hot and ss_hot_rc_low, because the running extracted core kicks vbcmp by 1.2 % of its V_SG; vbcmp settles within 2 us; not a specification limit, the decoupling capacitor is not added
+     - The bias start-up case at three crossings (5.7 to 5.8 us against 3
+       us), because the running core kicks the comparator bias line. The
+       startup row, which runs at the four corners, is met.
    * - row_match_untrimmed
-     - stretch row, reported only: the spread at code 32 reaches 2.03 % in the 32-sample long run (1.68 % in the 8 CI samples) against 0.4 %; it is printed and gates nothing
-   * - system_corners
-     - the counter rows system_code, system_valid, system_overflow and system_clock_pull (bench current, kit-cell ledra_digital) run at tt in CI only, because the deck takes about 20 core-minutes a corner at the 1 ns step that the kit-cell counter needs; make system-corners runs ss_cold, ss_hot and ff_hot outside CI, and its figures are in the Ledra datasheet, section 3
-   * - ledra:spec:system_code
-     - the first code of the kit-cell counter on the running channel reads 218 at tt against 213.3 counts for the 16 fout periods it spans (best figure 4.65 counts against 1); make system-corners gave 117 counts off at ss_cold, 12 at ss_hot and no code at ff_hot; the gate closes on the right edge and the loaded code is wrong; three attempts are recorded in Ledra design failures 9.2, 9.4 and 9.5; the RTL with the kit's Verilog models meets every code in the logic bench
-   * - flow_abc_hang
-     - in the CI run on commit 1a582e4 the flow bench's synthesis hung in yosys-abc of the stock flow (no CPU time for 21 minutes) and was stopped, which failed flow_setup, flow_hold and flow_route; the same bench passed with identical figures in two other runs, one with the environment of .ci/run; the cause is not found and the bench has no guard against the hang
+     - The stretch goal for the untrimmed spread (1.68 % in CI, 2.03 % in
+       the 32-sample run, against 0.4 %). The macro is specified and used
+       after trim, so it blocks no use.

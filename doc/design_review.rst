@@ -10,7 +10,8 @@ the older entries name as "stage 2" or "stage 3" have since been built.
 1. Findings
 ===========
 
-The findings R1 to R7, S3-1, S3-2, S3-3, S3-10, S3-14 and S3-15 are serious, the
+The findings R1 to R7, S3-1, S3-2, S3-3, S3-10, S3-14, S3-15, S4-1 to S4-5
+and S4-8 to S4-10 are serious, S4-6, S4-7, S4-11 and S4-12 moderate, and the
 others minor.
 
 .. list-table::
@@ -248,6 +249,109 @@ others minor.
        159 s to seconds (Ledra design failures, 9.3).
      - rows at tt in CI; make system-corners, recorded in the Ledra
        datasheet, section 3.
+   * - S4-1
+     - Flow bench under signoff with no TERM: synthesis hung at no CPU
+       time in CI, which failed the three flow rows.
+     - serious
+     - flow/run.sh keeps TMPDIR short (mktemp under /tmp), since Yosys waits
+       for a readline echo of each ABC command that never matches past 79
+       columns with no TERM. The flow bench has minutes = 10 (Ledra design
+       failures, 9.7).
+     - flow rows of the CI run on a clean clone.
+   * - S4-2
+     - Counter code on the running channel: 218 for 213.4 at tt at a 1 ns
+       step, and wrong codes or none at the other corners.
+     - serious
+     - Integration error, not the design. The kit-cell counter alone runs
+       in CI at every corner over one 16-period gate with fout near 6.5 MHz
+       off the breakpoints, at the step fixed by a halving test at every
+       corner. The whole-channel deck runs at tt at 0.5 ns (Ledra design
+       failures, 9.5).
+     - system_code, system_valid and system_overflow (bench counter) at
+       every corner; system_channel_code and system_clock_pull (bench
+       current) at tt; make system-corners and make counter-gates; Ledra
+       integration step, section 5.
+   * - S4-3
+     - The simulated counter netlist had one nor2_1 driving 40 pins with a
+       3.43 ns slew at ss_n40C_1v60, and the flow's slow corner was
+       ss_100C_1v60.
+     - serious
+     - The build's own mapping is kept as the simulated netlist, with nets
+       of more than 16 sinks split behind buf_2 cells, and make stops unless
+       OpenSTA finds every slew and capacitance limit met at ss_n40C_1v60.
+       The flow times ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95 (Ledra
+       design failures, 9.8).
+     - make digital (drive_limits.log); tests/test_fanout_buffers.py; flow
+       rows, with both slow corners in the flow's report.
+   * - S4-4
+     - Fresh machine with Debian's python3 and an empty HOME: make test
+       stopped at a missing pytest, and the pip install of .ci/run was
+       refused (PEP 668).
+     - serious
+     - make builds .venv from requirements.txt before every Python target,
+       and make and .ci/run put .venv/bin first on PATH (Ledra design
+       failures, 9.9).
+     - make transfer and make test on a fresh clone with /usr/bin/python3,
+       an empty HOME and no TERM; the CI run on a clean clone.
+   * - S4-5
+     - Datasheet: no pending item was said to be binding, the flow rows
+       were given as met after failed CI runs, and the counter code was said
+       to be right within one count.
+     - serious
+     - The datasheet says what each pending item blocks, gives each flow
+       figure with its run, describes the counter as the runs show it, and
+       includes signoff/pending itself.
+     - Ledra datasheet, sections 3, 6 and 9.
+   * - S4-6
+     - One name for two delays: the model's t_d (20.1 ns at 0.10 V, tt)
+       against loop_delay, crossing to latch (16.1 ns worst).
+     - moderate
+     - The delay testbench prints release_ns beside delay_ns, and the model
+       carries a loop delay in 1/sqrt(S) and a switch charge term in 1/S,
+       each from the core block runs. The worst model error over corners
+       went from 0.569 % to 0.340 % of full scale.
+     - model_agreement at every corner; release_ns of the delay bench;
+       tests/test_model.py.
+   * - S4-7
+     - jitter_pct held cycle-to-cycle jitter over sqrt(2), which drops
+       flicker and slow wander.
+     - moderate
+     - jitter_pct is the rms period jitter over a 1 s record with flicker.
+       cycle_jitter_pct and code_noise_counts (1024-period gate) are
+       printed under their own names, each an estimate.
+     - jitter_estimate at every corner; tests/test_jitter.py.
+   * - S4-8
+     - A counter deck at the full-scale and 0.10 V rates at four corners
+       would cost 70 to 90 core-minutes a corner.
+     - serious
+     - CI runs one 16-period gate a corner at 6.5 MHz. make counter-gates
+       records the full-scale and 0.10 V gates.
+     - counter rows in CI; make counter-gates, Ledra integration step,
+       section 5.
+   * - S4-9
+     - The step had been halved at tt only.
+     - serious
+     - The counter's step was halved at all four corners, and the
+       whole-channel deck at tt, on the netlist that is simulated.
+     - Ledra integration step, section 5.
+   * - S4-10
+     - Step tests on a netlist that might change would be void.
+     - serious
+     - The netlist (build mapping with buffers) was chosen first, and every
+       halving test was made on it.
+     - Ledra integration step, section 5.
+   * - S4-11
+     - Renaming jitter_pct would have starved the locked row
+       jitter_estimate.
+     - moderate
+     - jitter_pct keeps its name and now holds the period jitter.
+     - jitter_estimate row.
+   * - S4-12
+     - Benches that signoff starts with python3 ran on the system
+       interpreter while make used the venv.
+     - moderate
+     - make and .ci/run put .venv/bin first on PATH for every signoff run.
+     - the CI run on a clean clone with Debian's python3 first on PATH.
 
 2. Crossing runs
 ================

@@ -90,3 +90,41 @@ Setting              tt (MHz)         ss_cold (MHz)    ff_hot (MHz)     CPU at t
 4 ns, trtol=1        1.4925..1.5012                                     54 s          unstable
 2 ns, trtol=7        1.5009..1.5022                                     67 s          0.5 % high
 ===================  ===============  ===============  ===============  ============  =========
+
+5. Period counter on kit cells
+==============================
+
+The kit-cell counter (ledra_digital as Yosys maps it, with the nets of more
+than 16 sinks behind buf_2 cells, 303 cells) needs a finer step than the
+analog decks. A flop of the fout synchroniser that samples an edge close to
+a clock edge resolves over a few hundred picoseconds, and at too long a step
+the integration lets it miss or double a fout pulse, so a code comes out
+wrong or never. bench/counter.sp runs the counter alone over one gate 0 (16
+periods) with fout near 6.5 MHz, a sine squared by a kit buffer so that its
+edges fall between the simulator's breakpoints, and clk at 20 MHz through 1
+kOhm. Each corner was run with `signoff sim bench/system.toml counter --at
+step=...`, and a step is kept when half of it gives the same code. The
+table below gives every run. CPU times are user and system time, measured
+with 8 to 12 simulations sharing eight cores; the runs with some 270 to
+450 s of system time ran while memory was nearly full.
+
+=======  ========  ===============  ==============  =====================  =======  ===========
+Corner   Step      Code (expected)  Error (counts)  Valid after (periods)  CPU (s)  Result
+=======  ========  ===============  ==============  =====================  =======  ===========
+tt       1 ns      49 (49.23)       0.23            16.83                  510      kept
+tt       0.5 ns    49 (49.23)       0.23            16.83                  357      same
+ss_cold  0.5 ns    52 (49.23)       2.77            17.78                  625      pulse lost
+ss_cold  0.25 ns   49 (49.23)       0.23            16.80                  545      kept
+ss_cold  0.125 ns  49 (49.23)       0.23            16.80                  1303     same
+ss_hot   0.5 ns    49 (49.23)       0.23            16.82                  347      kept
+ss_hot   0.25 ns   49 (49.23)       0.23            16.81                  476      same
+ff_hot   0.5 ns    no code                          no valid               457      pulses lost
+ff_hot   0.25 ns   49 (49.23)       0.23            16.83                  518      kept
+ff_hot   0.125 ns  49 (49.23)       0.23            16.83                  1303     same
+=======  ========  ===============  ==============  =====================  =======  ===========
+
+The deck in CI holds one step for every corner, so it runs at 0.25 ns, the
+finest that a corner needs. At ss_cold and 0.5 ns the synchroniser lost one
+fout pulse, so the gate held 17 periods (52 counts, 3.08 counts a period)
+and valid came one period late. At ff_hot and 0.5 ns it lost enough pulses
+that no gate closed within the run.
