@@ -118,13 +118,10 @@ vdd.
 The table below gives every row of the Ledra specification and of the
 project with its limit and its worst figure over channels, inputs and
 corners (tt, ss_cold, ss_hot, ff_hot). "Extracted core" means the schematic
-blocks with the extracted ledra_osc (capacitance only). The figures come
-from ``.ci/run`` on a clean clone of commit 1a582e4, except the flow
-figures. In that run the flow bench's synthesis hung in yosys-abc (no CPU
-time for 21 minutes) and was stopped, so the run ended in SIGNOFF FAIL on
-the three flow rows only. The flow figures come from two other runs of the
-same bench on the same RTL, one of them with the environment of
-``.ci/run``, which gave identical figures.
+blocks with the extracted ledra_osc (capacitance only). Every figure comes
+from ``.ci/run`` on a clean clone of commit 777eaa3, with an empty HOME, no
+TERM and Debian's python3 first on PATH, which ended in SIGNOFF PASS for
+both configurations. The flow rows come from the flow bench of that run.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +153,7 @@ same bench on the same RTL, one of them with the environment of
      - met
    * - Match at 0.3 V after trim, 8 samples (match)
      - 0.4 % FS
-     - 0.179 % FS
+     - 0.180 % FS
      - tt
      - extracted core
      - met
@@ -186,9 +183,9 @@ same bench on the same RTL, one of them with the environment of
      - met
    * - Supply current at 0.45 V, counter clocked (current)
      - 220 uA at tt
-     - 116.2 uA
+     - 116.8 uA
      - tt
-     - extracted core
+     - extracted core, kit-cell counter
      - met
    * - Loop delay, crossing to latch (delay)
      - 20 ns
@@ -198,13 +195,13 @@ same bench on the same RTL, one of them with the environment of
      - met
    * - Model against transistors, five inputs (model)
      - 1 % FS
-     - 0.569 % FS
+     - 0.340 % FS
      - ff_hot
      - model, extracted core
      - met
-   * - Period jitter at 0.10 V (jitter)
+   * - Period jitter at 0.10 V, 1 s record (jitter)
      - 0.1 % rms, stretch
-     - 0.0725 % rms
+     - 0.0791 % rms
      - ss_hot
      - estimate from .noise, extracted core
      - met
@@ -220,16 +217,16 @@ same bench on the same RTL, one of them with the environment of
      - RTL
      - Icarus
      - met
-   * - Setup slack, slow and fast, 5 % derate (flow)
+   * - Setup slack, three Liberty corners, 5 % derate (flow)
      - at least 0 ns
-     - 2.50 ns
-     - slow
+     - 2.047 ns
+     - ss_n40C_1v60
      - routed ledra_digital
      - met
-   * - Hold slack, slow and fast, 5 % derate (flow)
+   * - Hold slack, three Liberty corners, 5 % derate (flow)
      - at least 0 ns
-     - 0.110 ns
-     - fast
+     - 0.156 ns
+     - ff_n40C_1v95
      - routed ledra_digital
      - met
    * - Route DRC and antenna violations (flow)
@@ -250,33 +247,41 @@ same bench on the same RTL, one of them with the environment of
      - ss_cold
      - extracted core
      - met
-   * - First code against 16 periods times 20 MHz (current)
+   * - First code against 16 periods times 20 MHz, fout near 6.5 MHz (counter)
      - 1 count, project
-     - 4.65 counts
-     - tt
-     - extracted core, kit-cell counter
-     - not met, pending
-   * - First valid strobe after the first fout edge (current)
-     - 17.5 periods, project
-     - 16.15 periods
-     - tt
-     - extracted core, kit-cell counter
+     - 0.23 counts
+     - ss_hot
+     - kit-cell counter alone
      - met
-   * - Overflow with the first code (current)
+   * - First valid strobe after the gate's opening edge (counter)
+     - 17.5 periods, project
+     - 16.83 periods
+     - ff_hot
+     - kit-cell counter alone
+     - met
+   * - Overflow with the first code (counter)
      - 0, project
      - 0
+     - every corner
+     - kit-cell counter alone
+     - met
+   * - First code at 0.45 V on the running channel (current)
+     - 1 count, project, tt
+     - 0.58 counts
      - tt
      - extracted core, kit-cell counter
      - met
-   * - Change of f(0.45 V) when the clock stops (current)
-     - 0.25 %, project
-     - 0.082 %
+   * - Change of f(0.45 V) when the counter clock stops (current)
+     - 0.25 %, project, tt
+     - 0.0008 %
      - tt
      - extracted core, kit-cell counter
      - met
 
-The counter rows run at tt in CI. ``make system-corners`` ran the same deck
-at the other corners, and the table below gives all four.
+The whole-channel rows with the counter run at tt in CI, because the deck
+takes 30 to 47 CPU minutes a corner at the 0.25 ns step that the kit-cell
+counter needs. ``make system-corners`` ran the same deck at the other
+corners at 0.25 ns, and the table below gives all four.
 
 .. list-table::
    :header-rows: 1
@@ -289,37 +294,49 @@ at the other corners, and the table below gives all four.
      - Clock pull (%)
      - Supply current (uA)
    * - tt (CI run)
-     - 218, 213.3
-     - 4.65
-     - 16.15
-     - 0.082
-     - 116.2
+     - 214, 213.42
+     - 0.58
+     - 16.14
+     - 0.0008
+     - 116.8
    * - ss_cold
-     - 371, 253.9
-     - 117.1
-     - 16.03
-     - 0.018
-     - 103.0
+     - 254, 254.06
+     - 0.06
+     - 16.02
+     - 0.0010
+     - 102.6
    * - ss_hot
-     - 287, 274.9
-     - 12.1
-     - 16.16
-     - 0.011
-     - 105.0
+     - 275, 275.04
+     - 0.04
+     - 16.15
+     - 0.0015
+     - 105.4
    * - ff_hot
-     - no valid strobe within 17.5 periods
-     -
-     -
-     -
-     -
+     - 176, 176.16
+     - 0.16
+     - 16.20
+     - 0.0072
+     - 140.7
 
-The gate closes on the right fout edge at tt, ss_cold and ss_hot, but the
-code that it loads is wrong, so system_code stays in signoff/pending (Ledra
-design failures, 9.5). The logic bench meets every code on the RTL with the
-kit's Verilog models.
+The counter alone (``make counter-gates``) gave codes within one count of
+the gate's length at the full-scale and 0.10 V rates at every corner at
+0.25 ns (Ledra integration step, section 7).
 
-The long match run (``make match-long``, 32 samples at tt) gave a worst
-trimmed spread of 0.231 % and an untrimmed spread up to 2.03 %.
+The jitter bench gives three estimates at 0.10 V, all from .noise of the V-I
+loop, mirror and comparator at the operating point, since ngspice has no
+periodic noise analysis. The period jitter is the rms deviation of one
+period from the mean over a 1 s record, flicker included, and reads 0.0591
+to 0.0791 % over the corners (ss_hot worst). The cycle-to-cycle jitter over
+sqrt(2), in which slow flicker cancels, reads 0.0517 to 0.0725 %. The code
+noise of the 1024-period gate at 20 MHz, flicker included and the count
+quantisation not, is estimated at 11.6 to 17.2 counts rms (ss_hot worst), or
+about 0.02 % of a code of some 77000 counts.
+
+The delay bench also gives the delay from a crossing to the release of the
+other capacitor (its switch gate through mid-supply), which reads 6.24 to
+16.02 ns over the corners, within 0.4 ns of the loop delay row at every
+point. The long match run (``make match-long``, 32 samples at tt) gave a
+worst trimmed spread of 0.231 % and an untrimmed spread up to 2.03 %.
 
 4. Typical curves
 =================
@@ -448,8 +465,8 @@ system runs therefore simulate the same logic as the routed block but not
 its cells or wiring.
 
 The flow times the routed block at 20 MHz with a 5 % derate at three
-Liberty corners, and the table below gives its slacks from the run named in
-section 3.
+Liberty corners, and the table below gives its slacks from the CI run on
+777eaa3 named in section 3.
 
 =======================  ================  ===============
 Liberty corner           Setup slack (ns)  Hold slack (ns)
@@ -483,8 +500,8 @@ on either side and the latch between them. It measures 17678 um2, is clean
 in Magic's and KLayout's DRC, matches its schematic in netgen LVS and
 carries 524 fF of extracted wiring capacitance (about 129 fF on each timing
 capacitor). ledra_digital is placed and routed by the flow bench on a
-90.31 x 90.31 um die at 40 % utilisation (375 cells with port, clock and
-hold buffers). The other analog blocks are not drawn.
+90.31 x 90.31 um die at 40 % utilisation (379 cells with port, clock and
+hold buffers, in the CI run on 777eaa3). The other analog blocks are not drawn.
 
 .. figure:: ledra_osc_layout.png
 
@@ -520,10 +537,11 @@ ff_hot   27.681     0.095      1.0648  39.54       1.2706         9.223   49.1  
 
 The loop delay of the model agrees with the release delay of the delay
 testbench on the whole channel (11.8 to 11.9 ns at 0.10 V and 7.2 to 8.3 ns
-at 0.45 V at tt). At 0.10 V the charge term adds 6.6 to 8.3 ns to each half
+at 0.45 V at tt in the CI run). At 0.10 V the charge term adds 6.6 to 8.3 ns to each half
 period. Before the split, one delay term in 1/sqrt(S) held both, and the
-model's worst error over corners was 0.569 % of full scale (ff_hot). With
-the split it is 0.340 % (ff_hot), and 0.204 % at tt.
+model's worst error over corners was 0.569 % of full scale (ff_hot, CI run
+on 1a582e4). With the split it is 0.340 % (ff_hot), and 0.204 % at tt, in
+the CI run on 777eaa3 and in make model-report.
 
 The model's records over corners (full linearity in 1 mV steps, all 64
 codes, the three channels) are in Ledra transfer model, records over

@@ -265,12 +265,13 @@ others minor.
      - Integration error, not the design. The kit-cell counter alone runs
        in CI at every corner over one 16-period gate with fout near 6.5 MHz
        off the breakpoints, at the step fixed by a halving test at every
-       corner. The whole-channel deck runs at tt at 0.5 ns (Ledra design
+       corner (0.25 ns). The whole-channel deck runs at tt at 0.25 ns, since
+       it read 220 for 213.4 at 0.5 ns (Ledra design
        failures, 9.5).
      - system_code, system_valid and system_overflow (bench counter) at
        every corner; system_channel_code and system_clock_pull (bench
        current) at tt; make system-corners and make counter-gates; Ledra
-       integration step, section 5.
+       integration step, sections 5 to 7.
    * - S4-3
      - The simulated counter netlist had one nor2_1 driving 40 pins with a
        3.43 ns slew at ss_n40C_1v60, and the flow's slow corner was
@@ -327,19 +328,22 @@ others minor.
      - CI runs one 16-period gate a corner at 6.5 MHz. make counter-gates
        records the full-scale and 0.10 V gates.
      - counter rows in CI; make counter-gates, Ledra integration step,
-       section 5.
+       section 7.
    * - S4-9
      - The step had been halved at tt only.
      - serious
      - The counter's step was halved at all four corners, and the
-       whole-channel deck at tt, on the netlist that is simulated.
-     - Ledra integration step, section 5.
+       whole-channel deck compared at 0.5 and 0.25 ns at tt, on the netlist
+       that is simulated. The counter's gates at 1.49 and 0.33 MHz showed
+       that the step also depends on the fout rate, so 0.25 ns is used
+       everywhere.
+     - Ledra integration step, sections 5 to 7.
    * - S4-10
      - Step tests on a netlist that might change would be void.
      - serious
      - The netlist (build mapping with buffers) was chosen first, and every
        halving test was made on it.
-     - Ledra integration step, section 5.
+     - Ledra integration step, sections 5 to 7.
    * - S4-11
      - Renaming jitter_pct would have starved the locked row
        jitter_estimate.

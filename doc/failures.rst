@@ -539,3 +539,13 @@ sources around it; they were not kept in the project.
    with the rest of the machine idle). A CI run holds five of them (the
    counter deck at four corners and the current deck).
    Run: the first make system-corners run at 0.25 ns, and the kernel log.
+
+9.11 Current deck stopped at signoff's time limit
+   Symptom: the CI run on a5eb7b7 ended in SIGNOFF FAIL with no value for
+   supply_current, system_channel_code and system_clock_pull, because
+   ngspice had not finished the current deck at tt after 30 minutes.
+   Cause: at the 0.25 ns step that the kit-cell counter needs, the deck
+   takes about 40 CPU minutes, and signoff stops a deck after 30 minutes
+   unless its bench sets a longer limit.
+   Fix: the current bench has minutes = 90 in signoff/ledra.toml.
+   Run: the CI runs on a5eb7b7 and 777eaa3.

@@ -128,3 +128,66 @@ finest that a corner needs. At ss_cold and 0.5 ns the synchroniser lost one
 fout pulse, so the gate held 17 periods (52 counts, 3.08 counts a period)
 and valid came one period late. At ff_hot and 0.5 ns it lost enough pulses
 that no gate closed within the run.
+
+6. Whole channel with the kit-cell counter
+==========================================
+
+bench/current.sp runs channel A at 0.45 V and code 32 with ledra_digital on
+kit cells and clk at 20 MHz through 1 kOhm, and reads the first gate-0 code
+against the 16 fout periods that it spans. The runs below were made with
+`signoff sim bench/system.toml current --at step=...` on the schematic
+blocks with the extracted core. The tt runs compare 0.5 ns with 0.25 ns,
+and the other corners are the runs of `make system-corners`. CPU times were
+measured as in section 5.
+
+=======  =======  ================  ==============  =====================  ==============  =========  =======
+Corner   Step     Code (expected)   Error (counts)  Valid after (periods)  Clock pull (%)  Idd (uA)   CPU (s)
+=======  =======  ================  ==============  =====================  ==============  =========  =======
+tt       0.5 ns   220 (213.38)      6.62            16.14                  0.0057          116.36     1605
+tt       0.25 ns  214 (213.42)      0.58            16.14                  0.00076         116.76     2392
+ss_cold  0.25 ns  254 (254.06)      0.06            16.02                  0.0010          102.60     2791
+ss_hot   0.25 ns  275 (275.04)      0.04            16.15                  0.0015          105.38     2624
+ff_hot   0.25 ns  176 (176.16)      0.16            16.20                  0.0072          140.72     1845
+=======  =======  ================  ==============  =====================  ==============  =========  =======
+
+The deck runs at 0.25 ns. At 0.5 ns the code at tt was 6.6 counts high,
+less than the 13.4 counts of one period, so no fout pulse was lost or
+doubled and the error lies in the count or its load. The supply current
+moved by 0.3 % between the two steps. The whole channel was
+not run at 0.125 ns, which would take some 80 core-minutes at tt. The step
+rests on the counter alone, which gave the same codes at 0.125 ns as at
+0.25 ns at ss_cold and ff_hot (section 5).
+
+7. Counter gates at the full-scale and 0.10 V rates
+===================================================
+
+`make counter-gates` runs the counter alone over one gate 0 at 1.4937 MHz
+(full scale) and 0.33317 MHz (0.10 V) at each corner at 0.25 ns, about 12
+and 50 us of simulated time. The table below gives those runs and the runs
+at longer steps that showed the rates to matter. CPU times were measured as
+in section 5.
+
+=======  ==========  =======  ===============  ==============  =====================  =======  ================
+Corner   fout (MHz)  Step     Code (expected)  Error (counts)  Valid after (periods)  CPU (s)  Result
+=======  ==========  =======  ===============  ==============  =====================  =======  ================
+tt       1.4937      1 ns     201 (214.23)     13.23           15.19                  716      wrong
+tt       1.4937      0.25 ns  214 (214.23)     0.23            16.16                  1376     within one count
+tt       0.33317     1 ns     965 (960.47)     4.53            16.05                  3098     wrong
+tt       0.33317     0.25 ns  961 (960.47)     0.53            16.05                  5136     within one count
+ss_cold  1.4937      0.25 ns  215 (214.23)     0.77            16.22                  1510     within one count
+ss_cold  0.33317     0.25 ns  961 (960.47)     0.53            16.04                  6642     within one count
+ss_hot   1.4937      0.5 ns   249 (214.23)     34.77           16.22                  1043     wrong
+ss_hot   1.4937      0.25 ns  215 (214.23)     0.77            16.22                  1367     within one count
+ss_hot   0.33317     0.25 ns  960 (960.47)     0.47            16.04                  5184     within one count
+ff_hot   1.4937      0.25 ns  214 (214.23)     0.23            16.16                  1408     within one count
+ff_hot   0.33317     0.25 ns  961 (960.47)     0.53            16.05                  6082     within one count
+=======  ==========  =======  ===============  ==============  =====================  =======  ================
+
+Every gate at 0.25 ns lies within one count at every corner and rate. At
+the longer steps the runs at 1.49 MHz went wrong at tt (1 ns), where a
+doubled pulse closed the gate a period early, and at ss_hot (0.5 ns), where
+the code was 34.8 counts high with the gate on the right edges. Both steps
+had passed the halving test at 6.5 MHz, so the step of the counter depends
+on the fout rate as well as the corner, and 0.25 ns is taken at every rate.
+A run of ss_hot at 0.33317 MHz and 0.5 ns was stopped unfinished to free
+the machine, and gave no figure.

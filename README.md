@@ -36,40 +36,45 @@ gives the pins, every row with its worst figure, the typical curves, the
 trim procedure, the period counter, the layout and the model. The table
 below keeps its worst figures over channels, inputs and corners (tt,
 ss_cold, ss_hot, ff_hot). They come from `.ci/run` on a clean clone of
-commit 1a582e4, except the flow figures. In that run the flow bench's
-synthesis hung in yosys-abc (no CPU time for 21 minutes) and was stopped, so
-ledra ended in SIGNOFF FAIL on the three flow rows only. The flow figures
-come from two other runs of the same bench on the same RTL, one of them with
-the environment of `.ci/run`, which gave identical figures. "Extracted core" means the schematic blocks with the
-extracted ledra_osc (capacitance only).
+commit 777eaa3, run with an empty HOME, no TERM and Debian's python3 first
+on PATH, which ended in SIGNOFF PASS for both configurations. "Extracted
+core" means the schematic blocks with the extracted ledra_osc (capacitance
+only).
 
 | Figure (bench) | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Full scale at 0.45 V, code 32 (transfer), MHz | 1.47 to 1.53 at tt | 1.4928 to 1.4929 | tt | extracted core | met |
 | Full scale over corners (transfer), MHz | 1.0 to 2.2 | 1.163 to 1.813 | ss_hot, ff_hot | extracted core | met |
 | Endpoint INL, 0.10 to 0.45 V (inl), % FS | 1.5 (stretch 0.5) | 0.223 | ss_cold | extracted core | met |
-| Match at 0.3 V after trim, 8 samples (match), % FS | 0.4 | 0.179 | tt | extracted core | met |
+| Match at 0.3 V after trim, 8 samples (match), % FS | 0.4 | 0.180 | tt | extracted core | met |
 | Match at 0.3 V at code 32 (match), % FS | 0.4, stretch | 1.68 | tt | extracted core | not met (stretch) |
 | Supply shift at 0.3 V (supply), % FS | 0.5 | 0.185 | ss, -40 C | extracted core | met |
 | V-I loop phase margin (stability), deg | at least 55 | 80.7 | ff_hot | schematic (no core in the loop) | met |
 | Start-up, four cases (startup), periods | 5 | 1.85 | ss_cold | extracted core | met |
-| Supply current at 0.45 V, counter clocked (current), uA | 220 at tt | 116.2 | tt | extracted core, kit-cell counter | met |
+| Supply current at 0.45 V, counter clocked (current), uA | 220 at tt | 116.8 | tt | extracted core, kit-cell counter | met |
 | Loop delay, crossing to latch (delay), ns | 20 | 16.1 | ss_cold | extracted core | met |
-| Model against transistors, five inputs (model), % FS | 1 | 0.569 | ff_hot | model against extracted core | met |
-| Period jitter at 0.10 V (jitter), % rms | 0.1, stretch | 0.0725 | ss_hot | estimate from .noise | met |
+| Model against transistors, five inputs (model), % FS | 1 | 0.340 | ff_hot | model against extracted core | met |
+| Period jitter at 0.10 V, 1 s record (jitter), % rms | 0.1, stretch | 0.0791 | ss_hot | estimate from .noise | met |
 | Counter testbench failures and unknowns after reset (logic) | 0 and 0 | 0 and 0 | RTL | Icarus | met |
-| Setup and hold slack, slow and fast, 5 % derate (flow), ns | at least 0 | 2.50 and 0.110 | slow, fast | routed ledra_digital | met |
+| Setup and hold slack, three Liberty corners, 5 % derate (flow), ns | at least 0 | 2.047 and 0.156 | ss_n40C_1v60, ff_n40C_1v95 | routed ledra_digital | met |
 | Route DRC and antenna violations (flow) | 0 | 0 | | routed ledra_digital | met |
 | Comparator delay of the core alone (core), ns | 20 | 15.7 | ss_cold | extracted core | met |
 | Full-scale change with unselected inputs exchanged (transfer), % | 0.2, project row | 0.004 | ss_cold | extracted core | met |
-| First code against 16 periods x 20 MHz (current), counts | 1, project row | 4.65 | tt | extracted core, kit-cell counter | not met, pending |
-| f(0.45 V) change when the counter clock stops (current), % | 0.25, project row | 0.082 | tt | extracted core, kit-cell counter | met |
+| First code against 16 periods x 20 MHz, fout near 6.5 MHz (counter), counts | 1, project row | 0.23 | ss_hot | kit-cell counter alone | met |
+| First valid strobe after the opening edge (counter), periods | 17.5, project row | 16.83 | ff_hot | kit-cell counter alone | met |
+| Overflow with the first code (counter) | 0, project row | 0 | every corner | kit-cell counter alone | met |
+| First code at 0.45 V on the running channel (current), counts | 1, project row, tt | 0.58 | tt | extracted core, kit-cell counter | met |
+| f(0.45 V) change when the counter clock stops (current), % | 0.25, project row, tt | 0.0008 | tt | extracted core, kit-cell counter | met |
+
+The flow's setup slack at ss_100C_1v60 is 2.576 ns. `make system-corners`
+gave the whole-channel code within 0.16 counts at ss_cold, ss_hot and
+ff_hot (Ledra datasheet, section 3).
 
 The oscillator core is drawn by layout/ledra_osc.py (doc/ledra_osc_layout.png)
 and signed off on its own in signoff/ledra_osc.toml: clean in Magic's and
 KLayout's DRC, matched in netgen LVS, 17678 um2, 524 fF of extracted wiring
-capacitance. The rows that are not met, and the counter rows that CI runs at
-tt only, are listed in signoff/pending with their reasons.
+capacitance. The items still open, the crossing design targets and the
+untrimmed stretch row, are listed in signoff/pending with their reasons.
 
 ## 2. Use
 
@@ -130,10 +135,10 @@ The layout of the tree is given in the table below.
 | spice/ | one hand-written subcircuit a block, ledra.spice wires them |
 | spice/ledra_dac.spice | generated by scripts/dac_netlist.py |
 | rtl/ | ledra_ctrl.sv (control logic), ledra_counter.sv (period counter) and ledra_digital.sv (both), synthesised at build time |
-| bench/ | ngspice testbenches; current.sp is also the system deck |
-| flow/ | OpenROAD flow of ledra_digital (sky130hd, slow and fast corners) |
+| bench/ | ngspice testbenches; current.sp is also the system deck, counter.sp runs the kit-cell counter alone, system.toml configures the runs outside CI |
+| flow/ | OpenROAD flow of ledra_digital (sky130hd, ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95) |
 | ledra/ | measurement code, the model (model.py) and its bench, the trim procedure (trim.py), the logic, jitter and flow benches |
-| scripts/ | gm/ID and delay tables, netlist writers, plots |
+| scripts/ | gm/ID and delay tables, netlist writers, the counter netlist's fanout buffers and drive check, plots |
 | layout/ | ledra_osc.py, the gdstk script of the oscillator core |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, records of the runs outside CI, plots |
