@@ -217,19 +217,14 @@ datasheet-plots: ctrl digital layout $(VENV_OK)
 	PYTHONPATH=. $(PYTHON) scripts/datasheet_plots.py startup build/plots/startup doc/startup_tt.png
 
 # Whole-channel deck with the kit-cell counter at the corners that CI leaves
-# out for its run time, each at the step of its halving test (Ledra step
-# table). bench/system.toml gives the runs the time they need.
-SYSTEM_STEP_ss_cold := 0.25n
-SYSTEM_STEP_ss_hot  := 0.25n
-SYSTEM_STEP_ff_hot  := 0.25n
-
-SYSTEM_RUNS := $(foreach corner,ss_cold ss_hot ff_hot,$(corner):$(SYSTEM_STEP_$(corner)))
+# out for its run time, at the deck's own 0.25 ns step (Ledra integration
+# step). bench/system.toml gives the runs the time they need.
+SYSTEM_CORNERS := ss_cold ss_hot ff_hot
 
 system-corners: ctrl digital layout $(VENV_OK)
 	@mkdir -p build/system
-	printf '%s\n' $(SYSTEM_RUNS) | xargs -P $(JOBS) -I {} sh -c 'IFS=:; set -- $$1; \
-	    signoff sim bench/system.toml current --corner $$1 --at step=$$2 --out build/system/$$1 \
-	        > build/system/$$1.log 2>&1; head -n 1 build/system/$$1.log' sh {}
+	printf '%s\n' $(SYSTEM_CORNERS) | xargs -P $(JOBS) -I {} sh -c \
+	    'signoff sim bench/system.toml current --corner {} --out build/system/{} > build/system/{}.log 2>&1; head -n 1 build/system/{}.log'
 
 # Counter alone over one gate 0 at the full-scale and 0.10 V rates (1.4937
 # and 0.33317 MHz, off the clock's breakpoints) at each corner, at the

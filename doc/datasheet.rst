@@ -118,8 +118,8 @@ vdd.
 The table below gives every row of the Ledra specification and of the
 project with its limit and its worst figure over channels, inputs and
 corners (tt, ss_cold, ss_hot, ff_hot). "Extracted core" means the schematic
-blocks with the extracted ledra_osc (capacitance only). Every figure comes
-from ``.ci/run`` on a clean clone of commit 777eaa3, with an empty HOME, no
+blocks with the extracted ledra_osc (capacitance only). Every figure of the
+table comes from ``.ci/run`` on a clean clone of commit 777eaa3, with an empty HOME, no
 TERM and Debian's python3 first on PATH, which ended in SIGNOFF PASS for
 both configurations. The flow rows come from the flow bench of that run.
 
@@ -334,7 +334,7 @@ about 0.02 % of a code of some 77000 counts.
 
 The delay bench also gives the delay from a crossing to the release of the
 other capacitor (its switch gate through mid-supply), which reads 6.24 to
-16.02 ns over the corners, within 0.4 ns of the loop delay row at every
+16.02 ns over the corners, within 0.41 ns of the loop delay row at every
 point. The long match run (``make match-long``, 32 samples at tt) gave a
 worst trimmed spread of 0.231 % and an untrimmed spread up to 2.03 %.
 

@@ -549,3 +549,16 @@ sources around it; they were not kept in the project.
    unless its bench sets a longer limit.
    Fix: the current bench has minutes = 90 in signoff/ledra.toml.
    Run: the CI runs on a5eb7b7 and 777eaa3.
+
+9.12 Core block run of the model without a defined start
+   Symptom: the model bench's core deck began with C2 at 24.5 V at t = 0.
+   Cause: each timing capacitor is fed by an ideal bench current, and with
+   its discharge switch open the operating point has no finite solution.
+   The figures come from the third period, but with a defined start t_loop0
+   at tt moved from 4.49 to 4.23 ns and the model error at tt from 0.138
+   to 0.204 % of full scale, so the delay fit carries a scatter of some
+   0.25 ns.
+   Fix: the deck sets both capacitors to 0 V with .ic. The 0.204 % stands
+   in the records.
+   Run: signoff sim signoff/ledra.toml model --corner tt without and with
+   the initial condition.

@@ -103,7 +103,7 @@ wrong or never. bench/counter.sp runs the counter alone over one gate 0 (16
 periods) with fout near 6.5 MHz, a sine squared by a kit buffer so that its
 edges fall between the simulator's breakpoints, and clk at 20 MHz through 1
 kOhm. Each corner was run with `signoff sim bench/system.toml counter --at
-step=...`, and a step is kept when half of it gives the same code. The
+step=...`. The
 table below gives every run. CPU times are user and system time, measured
 with 8 to 12 simulations sharing eight cores; the runs with some 270 to
 450 s of system time ran while memory was nearly full.
@@ -111,20 +111,22 @@ with 8 to 12 simulations sharing eight cores; the runs with some 270 to
 =======  ========  ===============  ==============  =====================  =======  ===========
 Corner   Step      Code (expected)  Error (counts)  Valid after (periods)  CPU (s)  Result
 =======  ========  ===============  ==============  =====================  =======  ===========
-tt       1 ns      49 (49.23)       0.23            16.83                  510      kept
-tt       0.5 ns    49 (49.23)       0.23            16.83                  357      same
+tt       1 ns      49 (49.23)       0.23            16.83                  510      passed
+tt       0.5 ns    49 (49.23)       0.23            16.83                  357      agrees
 ss_cold  0.5 ns    52 (49.23)       2.77            17.78                  625      pulse lost
-ss_cold  0.25 ns   49 (49.23)       0.23            16.80                  545      kept
-ss_cold  0.125 ns  49 (49.23)       0.23            16.80                  1303     same
-ss_hot   0.5 ns    49 (49.23)       0.23            16.82                  347      kept
-ss_hot   0.25 ns   49 (49.23)       0.23            16.81                  476      same
+ss_cold  0.25 ns   49 (49.23)       0.23            16.80                  545      passed
+ss_cold  0.125 ns  49 (49.23)       0.23            16.80                  1303     agrees
+ss_hot   0.5 ns    49 (49.23)       0.23            16.82                  347      passed
+ss_hot   0.25 ns   49 (49.23)       0.23            16.81                  476      agrees
 ff_hot   0.5 ns    no code                          no valid               457      pulses lost
-ff_hot   0.25 ns   49 (49.23)       0.23            16.83                  518      kept
-ff_hot   0.125 ns  49 (49.23)       0.23            16.83                  1303     same
+ff_hot   0.25 ns   49 (49.23)       0.23            16.83                  518      passed
+ff_hot   0.125 ns  49 (49.23)       0.23            16.83                  1303     agrees
 =======  ========  ===============  ==============  =====================  =======  ===========
 
-The deck in CI holds one step for every corner, so it runs at 0.25 ns, the
-finest that a corner needs. At ss_cold and 0.5 ns the synchroniser lost one
+A step passes when half of it gives the same code. The deck in CI holds
+one step for every corner, so it runs at 0.25 ns, the finest step that
+passed at any corner. The steps that passed at tt (1 ns) and ss_hot
+(0.5 ns) at 6.5 MHz gave wrong codes at 1.49 MHz (section 7). At ss_cold and 0.5 ns the synchroniser lost one
 fout pulse, so the gate held 17 periods (52 counts, 3.08 counts a period)
 and valid came one period late. At ff_hot and 0.5 ns it lost enough pulses
 that no gate closed within the run.
