@@ -457,7 +457,8 @@ ledra_digital holds the counter and ledra_ctrl (enable gating, channel
 decode and trim mux). Two netlists are made from the same RTL. The
 transistor-level decks simulate the build's own: Yosys maps ledra_digital
 onto drive-1 sky130_fd_sc_hd cells, every net of more than 16 sinks is
-split behind buf_2 cells, and OpenSTA must find every Liberty slew and
+split behind buf_2 cells except the clock (37 flops) and the gated code
+clock (21 flops), which have no tree, and OpenSTA must find every Liberty slew and
 capacitance limit met at ss_n40C_1v60 (303 cells, 2746 transistors). The
 flow bench synthesises its own netlist in the kit's stock OpenROAD flow and
 places and routes it with its clock, port and hold buffers (379 cells). The

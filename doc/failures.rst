@@ -509,9 +509,10 @@ sources around it; they were not kept in the project.
    build.
    Cause: Yosys maps onto drive-1 cells and inserts no buffers.
    Fix: scripts/fanout_buffers.py splits every net of more than 16 sinks
-   over buf_2 cells of at most 16 sinks each (9 buffers, 303 cells), and
-   make stops unless OpenSTA reports no slew, capacitance or fanout
-   violation at ss_n40C_1v60 (scripts/drive_limits.tcl). This is the
+   that feeds no clock pin over buf_2 cells of at most 16 sinks each (9
+   buffers, 303 cells), and make stops unless OpenSTA reports no slew or
+   capacitance violation at ss_n40C_1v60 (scripts/drive_limits.tcl). The
+   clock nets stay as mapped, and the same check covers their slew. This is the
    netlist that every transistor-level deck simulates.
    Run: make digital, and tests/test_fanout_buffers.py, which checks an
    unbuffered 40-sink case fails the limits and the buffered one meets them.

@@ -88,7 +88,7 @@ make test
 ```
 
 `make all` builds the control logic and the period counter (Yosys onto
-sky130_fd_sc_hd, with nets of more than 16 sinks split behind buffers and
+sky130_fd_sc_hd, with data nets of more than 16 sinks split behind buffers and
 checked in OpenSTA against every slew and capacitance limit at
 ss_n40C_1v60, written as kit-cell SPICE), the core's GDS (build/gds) and the
 sizing tables, and checks the generated DAC netlist. Every Python target
