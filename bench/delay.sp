@@ -23,6 +23,7 @@ Ledra loop delay
 .param   code_a   = 32
 .param   code_b   = 32
 .param   code_c   = 32
+.param   code_d   = 32
 
 * ------------------------------------------------------------------------------
 * Inputs, channel A selected
@@ -30,6 +31,7 @@ Ledra loop delay
 vvin_a vin_a_s 0 {vin_sel}
 vvin_b vin_b_s 0 0.25
 vvin_c vin_c_s 0 0.35
+vvin_d vin_d_s 0 0.15
 vsel0  sel0_s  0 0
 vsel1  sel1_s  0 0
 

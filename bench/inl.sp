@@ -1,11 +1,13 @@
 * Ledra inl: staircase from 0.10 V to 0.45 V on each channel
 
-* The selected input steps through eight levels while the unselected inputs
-* sit at 0.225 V and 0.375 V, which no step equals.
+* The selected input steps through eight levels while each unselected input
+* sits at a level of its own (A 0.125 V, B 0.225 V, C 0.325 V, D 0.425 V),
+* which no step equals.
 
 .param code_a = 32
 .param code_b = 32
 .param code_c = 32
+.param code_d = 32
 .param t_en   = 0.2u
 
 .include spice/ledra.spice
@@ -14,12 +16,18 @@
 * ------------------------------------------------------------------------------
 * Windows, in periods of the corner's own frequency
 * ------------------------------------------------------------------------------
-* Each level lasts step_periods periods, scaled from the period measured at
-* 0.10 V by 0.10 V over the level. The probe must hold three rising edges at
+* Each level lasts its periods, scaled from the period measured at 0.10 V by
+* 0.10 V over the level. The figures take two periods after skipping one, so
+* a level needs four rising edges after its change. The first level holds the
+* start-up from en as well and skips one period more, and its first edge
+* comes 0.54 to 0.57 periods after en at the four corners. The loop delay
+* stretches the period at 0.45 V by about 2 % over the scaled one, which the
+* later levels' 4.4 periods cover. The probe must hold three rising edges at
 * 0.10 V at the slowest corner (ss_hot, about 3.9 us a period).
-.csparam t_en         = 0.2u
-.csparam t_probe      = 14u
-.csparam step_periods = 7.8
+.csparam t_en          = 0.2u
+.csparam t_probe       = 14u
+.csparam first_periods = 5.4
+.csparam step_periods  = 4.4
 
 * ------------------------------------------------------------------------------
 * Channel routing, altered between runs
@@ -31,16 +39,15 @@
 .param sel_a  = 1
 .param sel_b  = 0
 .param sel_c  = 0
-.param idle_a = {0.225*sel_b + 0.375*sel_c}
-.param idle_b = {0.375*sel_a + 0.225*sel_c}
-.param idle_c = {0.225*sel_a + 0.375*sel_b}
+.param sel_d  = 0
 .func lev(selected, idle) {selected*0.10 + (1 - selected)*idle}
 vstair stair   0 pwl(0 0.10 1 0.10)
-vvin_a vin_a_s 0 pwl(0 {lev(sel_a, idle_a)} 1 {lev(sel_a, idle_a)})
-vvin_b vin_b_s 0 pwl(0 {lev(sel_b, idle_b)} 1 {lev(sel_b, idle_b)})
-vvin_c vin_c_s 0 pwl(0 {lev(sel_c, idle_c)} 1 {lev(sel_c, idle_c)})
-vsel0  sel0_s  0 {vdd*sel_b}
-vsel1  sel1_s  0 {vdd*sel_c}
+vvin_a vin_a_s 0 pwl(0 {lev(sel_a, 0.125)} 1 {lev(sel_a, 0.125)})
+vvin_b vin_b_s 0 pwl(0 {lev(sel_b, 0.225)} 1 {lev(sel_b, 0.225)})
+vvin_c vin_c_s 0 pwl(0 {lev(sel_c, 0.325)} 1 {lev(sel_c, 0.325)})
+vvin_d vin_d_s 0 pwl(0 {lev(sel_d, 0.425)} 1 {lev(sel_d, 0.425)})
+vsel0  sel0_s  0 {vdd*(sel_b + sel_d)}
+vsel1  sel1_s  0 {vdd*(sel_c + sel_d)}
 
 * At the default truncation-error tolerance (trtol=7) a 2 ns run read full
 * scale 0.5 % above a 1 ns run, and the error sits at the latch edges, not on
@@ -55,9 +62,10 @@ set wr_singlescale
 set wr_vecnames
 compose levels values 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45
 
-foreach channel a b c
+foreach channel a b c d
   strcmp is_b $channel b
   strcmp is_c $channel c
+  strcmp is_d $channel d
   if $is_b = 0
     alterparam sel_a = 0
     alterparam sel_b = 1
@@ -65,6 +73,10 @@ foreach channel a b c
   if $is_c = 0
     alterparam sel_b = 0
     alterparam sel_c = 1
+  end
+  if $is_d = 0
+    alterparam sel_c = 0
+    alterparam sel_d = 1
   end
   reset
 
@@ -77,7 +89,7 @@ foreach channel a b c
   meas tran t_second when v(fout)=$&vh rise=2
   meas tran t_third  when v(fout)=$&vh rise=3
   let period_low = t_third - t_second
-  let t_end = t_en + step_periods*period_low
+  let t_end = t_en + first_periods*period_low
   if t_end > t_probe
     delete all
     save v(fout) v(stair) v(en) v(vdd)

@@ -12,7 +12,7 @@ Ledra op-amp headroom
 * ------------------------------------------------------------------------------
 * Supply, bias and pins
 * ------------------------------------------------------------------------------
-* Channel A is selected, the other inputs sit at 0.20 V and 0.35 V.
+* Channel A is selected, the other inputs sit at 0.20 V, 0.35 V and 0.30 V.
 vsupply  vdd       0         {vdd}
 vbench   vbench    0         {vdd}
 ibias    vbench    ibias     10u
@@ -26,12 +26,16 @@ vvin_b   vin_b_s   0         0.20
 rvin_b   vin_b_s   vin_b     1k
 vvin_c   vin_c_s   0         0.35
 rvin_c   vin_c_s   vin_c     1k
+vvin_d   vin_d_s   0         0.30
+rvin_d   vin_d_s   vin_d     1k
 vpon0    pon0_s    0         0
 rpon0    pon0_s    pair_on_b0 1k
 vpon1    pon1_s    0         {vdd}
 rpon1    pon1_s    pair_on_b1 1k
 vpon2    pon2_s    0         {vdd}
 rpon2    pon2_s    pair_on_b2 1k
+vpon3    pon3_s    0         {vdd}
+rpon3    pon3_s    pair_on_b3 1k
 
 vd0  d0  0 {bit(dac_code, 0)}
 vd1  d1  0 {bit(dac_code, 1)}
@@ -62,7 +66,7 @@ rdb5 db5 dac_b5 1k
 * Blocks as in the channel
 * ------------------------------------------------------------------------------
 xbias   ibias active active_b vbp vbn vbc vbcmp vbdac vdd 0 ledra_bias
-xopamp  vin_a vin_b vin_c vfb vg pair_on_b0 pair_on_b1 pair_on_b2 active_b vbp vdd 0 ledra_opamp
+xopamp  vin_a vin_b vin_c vin_d vfb vg pair_on_b0 pair_on_b1 pair_on_b2 pair_on_b3 active_b vbp vdd 0 ledra_opamp
 xvi     vg vfb iin 0 ledra_vi
 xmirror iin ich1 ich2 vbc vdd ledra_mirror
 xdac    dac0 dac1 dac2 dac3 dac4 dac5 dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5

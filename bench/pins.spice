@@ -2,8 +2,8 @@
 * pins.spice  Pin drives and fout load shared by testbenches
 * ==============================================================================
 
-* Each deck sets code_a, code_b, code_c and t_en and drives vin_a_s, vin_b_s,
-* vin_c_s, sel0_s and sel1_s itself. The bias current and the fout load run
+* Each deck sets code_a to code_d and t_en and drives vin_a_s to vin_d_s,
+* sel0_s and sel1_s itself. The bias current and the fout load run
 * from vbench, so that i(vsupply) is the macro's own current.
 
 .param vref0  = 0.5
@@ -31,6 +31,7 @@ rsel1   sel1_s  sel1  1k
 rvin_a  vin_a_s vin_a 1k
 rvin_b  vin_b_s vin_b 1k
 rvin_c  vin_c_s vin_c 1k
+rvin_d  vin_d_s vin_d 1k
 
 * ------------------------------------------------------------------------------
 * Trim codes
@@ -53,6 +54,12 @@ vtc2 tc2 0 {bit(code_c, 2)}
 vtc3 tc3 0 {bit(code_c, 3)}
 vtc4 tc4 0 {bit(code_c, 4)}
 vtc5 tc5 0 {bit(code_c, 5)}
+vtd0 td0 0 {bit(code_d, 0)}
+vtd1 td1 0 {bit(code_d, 1)}
+vtd2 td2 0 {bit(code_d, 2)}
+vtd3 td3 0 {bit(code_d, 3)}
+vtd4 td4 0 {bit(code_d, 4)}
+vtd5 td5 0 {bit(code_d, 5)}
 rta0 ta0 trim_a0 1k
 rta1 ta1 trim_a1 1k
 rta2 ta2 trim_a2 1k
@@ -71,6 +78,12 @@ rtc2 tc2 trim_c2 1k
 rtc3 tc3 trim_c3 1k
 rtc4 tc4 trim_c4 1k
 rtc5 tc5 trim_c5 1k
+rtd0 td0 trim_d0 1k
+rtd1 td1 trim_d1 1k
+rtd2 td2 trim_d2 1k
+rtd3 td3 trim_d3 1k
+rtd4 td4 trim_d4 1k
+rtd5 td5 trim_d5 1k
 
 * ------------------------------------------------------------------------------
 * fout load

@@ -1,26 +1,31 @@
 * Ledra startup: periods from enable to a settled frequency
 
-* Four cases on channel A, unselected inputs at 0.25 V and 0.40 V:
-*   low    0.10 V, counted from en
-*   full   0.45 V, counted from en
-*   vref   0.45 V, vref rising 2 us after en, counted from vref at 0.5 V
-*   preset 0.45 V, en high with both capacitors preset to 1 V at time zero
+* Four cases, the first two on channel A and the last two on channel D:
+*   low    A at 0.10 V, counted from en
+*   full   A at 0.45 V, counted from en
+*   vref   D at 0.45 V, vref rising 2 us after en, counted from vref at 0.5 V
+*   preset D at 0.45 V, en high with both capacitors preset to 1 V at time zero
+* The unselected inputs sit at 0.30 V (A), 0.25 V (B), 0.40 V (C) and
+* 0.15 V (D).
 
 .param code_a = 32
 .param code_b = 32
 .param code_c = 32
+.param code_d = 32
 .param t_en   = 0.5u
 .param vsel   = 0.10
 .param preset = 0
+.param on_d   = 0
 
 .include spice/ledra.spice
 .include bench/drive.spice
 
-vvin_a vin_a_s 0 {vsel}
+vvin_a vin_a_s 0 {vsel*(1 - on_d) + 0.30*on_d}
 vvin_b vin_b_s 0 0.25
 vvin_c vin_c_s 0 0.40
-vsel0  sel0_s  0 0
-vsel1  sel1_s  0 0
+vvin_d vin_d_s 0 {vsel*on_d + 0.15*(1 - on_d)}
+vsel0  sel0_s  0 {vdd*on_d}
+vsel1  sel1_s  0 {vdd*on_d}
 
 * held capacitors sit at zero in reset, so a zero preset changes nothing
 .ic v(xdut.xcore.xanalog.xosc.c1)={preset} v(xdut.xcore.xanalog.xosc.c2)={preset}
@@ -67,6 +72,7 @@ foreach case low full vref preset
     let periods = full_periods
   end
   if $is_vref = 0
+    alterparam on_d = 1
     alterparam vref0 = 0
     alterparam t_vref = 2.5u
     reset

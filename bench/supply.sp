@@ -1,12 +1,13 @@
 * Ledra supply: frequency shift from 1.62 V to 1.98 V at 0.3 V input
 
 * Channel A is run at 0.45 V at the corner's own supply for full scale, then
-* at 0.30 V at both supply ends. The unselected inputs sit at 0.15 V
-* and 0.40 V.
+* at 0.30 V at both supply ends. The unselected inputs sit at 0.15 V,
+* 0.40 V and 0.25 V.
 
 .param code_a = 32
 .param code_b = 32
 .param code_c = 32
+.param code_d = 32
 .param t_en   = 0.2u
 .param vsel   = 0.45
 
@@ -16,19 +17,22 @@
 vvin_a vin_a_s 0 {vsel}
 vvin_b vin_b_s 0 0.15
 vvin_c vin_c_s 0 0.40
+vvin_d vin_d_s 0 0.25
 vsel0  sel0_s  0 0
 vsel1  sel1_s  0 0
 
 * ------------------------------------------------------------------------------
 * Windows, in periods of the corner's own frequency
 * ------------------------------------------------------------------------------
-* Each run lasts run_periods periods from en. The probes must hold three
-* rising edges at the slowest corner (ss_hot, about 0.86 us a period at full
-* scale and 1.3 us at 0.30 V).
+* Each run lasts run_periods periods from en. The figures skip two periods
+* after en and take two, so a run needs five rising edges, and the first
+* comes up to one period after en. The probes must hold three rising edges
+* at the slowest corner (ss_hot, about 0.86 us a period at full scale and
+* 1.3 us at 0.30 V).
 .csparam t_en        = 0.2u
 .csparam probe_full  = 3.5u
 .csparam probe_mid   = 5u
-.csparam run_periods = 9.5
+.csparam run_periods = 6.0
 
 * At the default truncation-error tolerance (trtol=7) a 2 ns run read full
 * scale 0.5 % above a 1 ns run, and the error sits at the latch edges, not on

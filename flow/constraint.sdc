@@ -7,7 +7,7 @@ source /opt/signoff/sdc.tcl
 set period      50.0
 set tester_in   [get_ports {run gate[*] rst_n}]
 set tester_out  [get_ports {code[*] valid overflow}]
-set control_in  [get_ports {en sel[*] trim_a[*] trim_b[*] trim_c[*]}]
+set control_in  [get_ports {en sel[*] trim_a[*] trim_b[*] trim_c[*] trim_d[*]}]
 set analog_out  [get_ports {active active_b pair_on[*] pair_on_b[*] dac[*] dac_b[*]}]
 
 # ------------------------------------------------------------------------------

@@ -14,7 +14,7 @@ from ledra.netlist import NetlistError, locate, subcircuits, wire_loads
 from ledra.waveform import WaveformError, read_raw
 
 INPUT_LEVEL       = 0.10
-IDLE_LEVELS       = (0.25, 0.40)
+IDLE_LEVELS       = (0.25, 0.40, 0.15)
 TRIM_CODE         = 32
 TRIM_BITS         = 6
 VREF              = 0.5
@@ -384,9 +384,11 @@ def current_deck(header, netlist, top, core):
         f"vdrive_a  drive_a   0          dc {INPUT_LEVEL} ac 1",
         f"vdrive_b  drive_b   0          dc {IDLE_LEVELS[0]}",
         f"vdrive_c  drive_c   0          dc {IDLE_LEVELS[1]}",
+        f"vdrive_d  drive_d   0          dc {IDLE_LEVELS[2]}",
         "rin_a     drive_a   vin_a      1k",
         "rin_b     drive_b   vin_b      1k",
         "rin_c     drive_c   vin_c      1k",
+        "rin_d     drive_d   vin_d      1k",
         f"vref      vref      0          dc {VREF}",
         "ven       en        0          dc {vdd}",
         "vsel0     sel0      0          dc 0",
@@ -394,7 +396,8 @@ def current_deck(header, netlist, top, core):
         "vhigh     trim_high 0          dc {vdd}",
         "vlow      trim_low  0          dc 0",
         "",
-        "xdut vdd 0 vin_a vin_b vin_c vref ibias en sel0 sel1",
+        "xdut vdd 0 vin_a vin_b vin_c vin_d vref ibias en sel0 sel1",
+        f"+ {trims}",
         f"+ {trims}",
         f"+ {trims}",
         f"+ {trims}",

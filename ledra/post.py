@@ -13,9 +13,17 @@ from ledra.waveform import WaveformError, read_wrdata
 # ------------------------------------------------------------------------------
 # Windows, in oscillator periods
 # ------------------------------------------------------------------------------
-TRANSFER_SKIP, TRANSFER_MEASURE = 3, 4
-INL_SKIP, INL_MEASURE = 2, 3
-SUPPLY_SKIP, SUPPLY_MEASURE = 3, 4
+# The first whole period after a change of case reads up to 0.4 % off and the
+# second within 0.01 % (Ledra step table, windows).
+TRANSFER_SKIP, TRANSFER_MEASURE = 2, 2
+# cases A, B, C, D, then C and D again with their unselected inputs rotated
+TRANSFER_CASES = 6
+TRANSFER_EXCHANGES = ((2, 4), (3, 5))
+# The first level also holds the start-up from en, so it skips one period
+# more. After a level change the first whole period is already within 0.02 %
+# (Ledra integration step, windows).
+INL_FIRST_SKIP, INL_SKIP, INL_MEASURE = 2, 1, 2
+SUPPLY_SKIP, SUPPLY_MEASURE = 2, 2
 STARTUP_MIN_PERIODS = 8
 INL_LEVELS = np.round(np.arange(0.10, 0.451, 0.05), 3)
 
@@ -52,31 +60,30 @@ def enable_time(wave, vdd):
 def transfer(folder, vdd):
     wave = read_wrdata(folder / "transfer.dat")
     edges = fout_edges(wave, vdd)
-    code = (wave["v(sel0_s)"] > vdd / 2).astype(int) + 2 * (wave["v(sel1_s)"] > vdd / 2).astype(int)
-    # the exchanged-level run of channel C shows as code 3 here
-    code = np.where((code == 2) & (wave["v(vin_a_s)"] > 0.3), 3, code)
+    case = np.round(wave["v(case)"]).astype(int)
     start = enable_time(wave, vdd)
-    windows = {value: (max(begin, start), end) for begin, end, value in segments(wave.scale, code)
+    windows = {value: (max(begin, start), end) for begin, end, value in segments(wave.scale, case)
                if end > start}
-    if sorted(windows) != [0, 1, 2, 3]:
-        raise MeasureError(f"cases measured: {sorted(windows)}, four needed")
+    if sorted(windows) != list(range(TRANSFER_CASES)):
+        raise MeasureError(f"cases measured: {sorted(windows)}, {TRANSFER_CASES} needed")
     found = {case: mean_frequency(edges, *windows[case], TRANSFER_SKIP, TRANSFER_MEASURE,
-                                  f"select case {case}") for case in windows}
-    figures = [("f_fs_mhz", found[case] / 1e6) for case in range(4)]
+                                  f"transfer case {case}") for case in windows}
+    figures = [("f_fs_mhz", found[case] / 1e6) for case in range(TRANSFER_CASES)]
 
-    # the exchange is judged over every whole period that both windows hold
-    count = min(len(edges[(edges > low) & (edges <= high)]) for low, high in (windows[2], windows[3]))
-    count -= TRANSFER_SKIP + 1
-    before, after = (mean_frequency(edges, *windows[case], TRANSFER_SKIP, count, f"select case {case}")
-                     for case in (2, 3))
-    figures.append(("idle_shift_pct", abs(after - before) / before * 100.0))
+    # each exchange is judged over every whole period that both windows hold
+    for first, again in TRANSFER_EXCHANGES:
+        count = min(len(edges[(edges > low) & (edges <= high)]) for low, high in (windows[first], windows[again]))
+        count -= TRANSFER_SKIP + 1
+        before, after = (mean_frequency(edges, *windows[case], TRANSFER_SKIP, count, f"transfer case {case}")
+                         for case in (first, again))
+        figures.append(("idle_shift_pct", abs(after - before) / before * 100.0))
     return figures
 
 
 def staircase(folder, vdd):
     """Frequency at each staircase level, channel by channel."""
     result = {}
-    for channel in "abc":
+    for channel in "abcd":
         wave = read_wrdata(folder / f"inl_{channel}.dat")
         edges = fout_edges(wave, vdd)
         level = np.round(wave["v(stair)"], 3)
@@ -84,7 +91,8 @@ def staircase(folder, vdd):
         freqs = {}
         for begin, end, value in segments(wave.scale, level):
             if value in INL_LEVELS and end > start:
-                freqs[value] = mean_frequency(edges, max(begin, start), end, INL_SKIP, INL_MEASURE,
+                skip = INL_FIRST_SKIP if value == INL_LEVELS[0] else INL_SKIP
+                freqs[value] = mean_frequency(edges, max(begin, start), end, skip, INL_MEASURE,
                                               f"channel {channel} at {value} V")
         if sorted(freqs) != list(INL_LEVELS):
             raise MeasureError(f"channel {channel}: levels {sorted(freqs)} measured, eight needed")
@@ -131,7 +139,7 @@ def startup(folder, vdd):
 
 def stability(folder, vdd):
     margins, bandwidths = [], []
-    for channel in range(3):
+    for channel in range(4):
         for level in ("0.10", "0.45"):
             wave = read_wrdata(folder / f"stability_{channel}_{level}.dat")
             loop = wave["loop"]

@@ -46,7 +46,7 @@ def inl(root, picture):
     print("corner   channel  INL (% FS)")
     for corner, style in zip(CORNERS, ("o-", "s--", "^:", "d-.")):
         curves = staircase(run_folder(root, "inl", corner), VDD[corner])
-        for channel in "abc":
+        for channel in "abcd":
             inputs, freqs = curves[channel]
             line = freqs[0] + (freqs[-1] - freqs[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])
             error = (freqs - line) / freqs[-1] * 100

@@ -13,6 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ledra.match import STEP as MATCH_STEP  # noqa: E402
+from ledra.trim import CHANNELS  # noqa: E402
 
 DECKS = ("transfer", "supply", "inl")
 MATCH_SAMPLES = 2
@@ -140,7 +141,7 @@ def write_codes(runs, path):
         if run["seed"] is None:
             raise ValueError(f"{run['name']}: no seed printed")
         try:
-            codes = [int(run["figures"][f"code_{channel}"][0]) for channel in "abc"]
+            codes = [int(run["figures"][f"code_{channel}"][0]) for channel in CHANNELS]
         except KeyError as missing:
             raise ValueError(f"{run['name']}: no {missing} printed") from missing
         lines.append(",".join([run["seed"]] + [str(code) for code in codes]))
@@ -174,7 +175,7 @@ def held_shift(coarse, fine):
     shifts = []
     for run_coarse, run_fine in zip(coarse, fine):
         full_scale = run_coarse["figures"]["full_scale_mhz"][0]
-        for channel in "abc":
+        for channel in CHANNELS:
             name = f"trimmed_{channel}_mhz"
             shifts.append(abs(run_fine["figures"][name][0] - run_coarse["figures"][name][0]) / full_scale * 100)
     return shifts
@@ -260,7 +261,7 @@ def main(argv=None):
     print(table.read_text())
     for name, (runs, cpu) in results.items():
         print(f"{name}: {len(runs)} runs, CPU {cpu:.0f} s")
-    print(f"held codes (seed,a,b,c): {' '.join((options.out / 'codes.csv').read_text().split())}")
+    print(f"held codes (seed,a,b,c,d): {' '.join((options.out / 'codes.csv').read_text().split())}")
     print(f"wall {time.time() - started:.0f} s")
     return 0
 

@@ -1,9 +1,9 @@
 * ==============================================================================
-* ledra_opamp.spice  Three-input MDI op-amp with Miller output stage
+* ledra_opamp.spice  Four-input MDI op-amp with Miller output stage
 * ==============================================================================
 
-.subckt ledra_opamp vin_a vin_b vin_c vfb vg pair_on_b0 pair_on_b1 pair_on_b2
-+ active_b vbp vdd vss
+.subckt ledra_opamp vin_a vin_b vin_c vin_d vfb vg
++ pair_on_b0 pair_on_b1 pair_on_b2 pair_on_b3 active_b vbp vdd vss
 
 * ------------------------------------------------------------------------------
 * Tail source and steering
@@ -15,6 +15,7 @@ xtail    tail     vbp        vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 
 xsteer_a source_a pair_on_b0 tail     vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xsteer_b source_b pair_on_b1 tail     vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xsteer_c source_c pair_on_b2 tail     vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsteer_d source_d pair_on_b3 tail     vdd  sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Input pairs
@@ -33,6 +34,9 @@ xfb_b    diode    vfb        source_b vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=3 
 
 xin_c    stage1   vin_c      source_c vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=3   ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfb_c    diode    vfb        source_c vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=3   ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+xin_d    stage1   vin_d      source_d vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=3   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfb_d    diode    vfb        source_d vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=3   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Shared load

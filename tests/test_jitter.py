@@ -320,7 +320,7 @@ def test_decks_run_without_klu_on_one_thread():
     assert "vsense    hold1     xdut.xcore.ich1 dc 0" in current
     assert "v(xdut.xcore.xosc.q)" in current
     trims = [line for line in current.splitlines() if line.startswith("+ trim")]
-    assert trims == ["+ trim_low trim_low trim_low trim_low trim_low trim_high"] * 3
+    assert trims == ["+ trim_low trim_low trim_low trim_low trim_low trim_high"] * 4
 
 
 def test_noise_runs_reach_below_the_record():

@@ -31,40 +31,56 @@ def write(path, columns):
         np.savetxt(handle, rows, fmt="%.9e")
 
 
-def transfer_case(folder, freqs):
-    time = np.arange(0, 33e-6, 2e-9)
-    bounds = [(0.2e-6, 9e-6), (9e-6, 17e-6), (17e-6, 25e-6), (25e-6, 33e-6)]
+def transfer_case(folder, freqs, length=8e-6, drop=None):
+    """Six cases of equal length, the case number on v(case) as the deck
+    writes it. drop leaves that case out of the record."""
+    time = np.arange(0, 0.2e-6 + length * len(freqs), 2e-9)
+    bounds = [(0.2e-6 + k * length, 0.2e-6 + (k + 1) * length) for k in range(len(freqs))]
     fout = square(time, [(start, stop, f) for (start, stop), f in zip(bounds, freqs)])
-    sel0 = np.where((time >= 9e-6) & (time < 17e-6), VDD, 0.0)
-    sel1 = np.where(time >= 17e-6, VDD, 0.0)
+    case = np.clip((time - 0.2e-6) // length, 0, len(freqs) - 1)
+    if drop is not None:
+        case = np.where(case == drop, drop - 1, case)
     enable = np.where(time >= 0.2e-6, VDD, 0.0)
-    vin_a = np.select([time < 9e-6, time < 17e-6, time < 25e-6], [0.45, 0.35, 0.20], 0.35)
-    write(folder / "transfer.dat", {"time": time, "v(fout)": fout, "v(sel0_s)": sel0,
-                                    "v(sel1_s)": sel1, "v(en)": enable, "v(vin_a_s)": vin_a})
+    write(folder / "transfer.dat", {"time": time, "v(fout)": fout, "v(sel0_s)": np.zeros_like(time),
+                                    "v(sel1_s)": np.zeros_like(time), "v(en)": enable, "v(case)": case})
 
 
 def figures(folder):
     result = post.transfer(folder, VDD)
-    return [v for n, v in result if n == "f_fs_mhz"], dict(result)["idle_shift_pct"]
+    return [v for n, v in result if n == "f_fs_mhz"], [v for n, v in result if n == "idle_shift_pct"]
 
 
 def test_transfer_known_frequencies(tmp_path):
-    transfer_case(tmp_path, [1.5e6, 1.2e6, 1.8e6, 1.809e6])
-    values, shift = figures(tmp_path)
-    assert values == pytest.approx([1.5, 1.2, 1.8, 1.809], rel=2e-3)
-    assert shift == pytest.approx(0.5, rel=0.05)
+    transfer_case(tmp_path, [1.5e6, 1.2e6, 1.8e6, 1.6e6, 1.809e6, 1.604e6])
+    values, shifts = figures(tmp_path)
+    assert values == pytest.approx([1.5, 1.2, 1.8, 1.6, 1.809, 1.604], rel=2e-3)
+    assert shifts == pytest.approx([0.5, 0.25], rel=0.05)
 
 
-def test_transfer_channel_order_follows_select(tmp_path):
-    transfer_case(tmp_path, [1.8e6, 1.5e6, 1.2e6, 1.194e6])
-    values, shift = figures(tmp_path)
-    assert values == pytest.approx([1.8, 1.5, 1.2, 1.194], rel=2e-3)
-    assert shift == pytest.approx(0.5, rel=0.05)
+def test_transfer_channel_order_follows_the_case(tmp_path):
+    transfer_case(tmp_path, [1.8e6, 1.6e6, 1.2e6, 1.5e6, 1.203e6, 1.5075e6])
+    values, shifts = figures(tmp_path)
+    assert values == pytest.approx([1.8, 1.6, 1.2, 1.5, 1.203, 1.5075], rel=2e-3)
+    assert shifts == pytest.approx([0.25, 0.5], rel=0.05)
+
+
+def test_transfer_slow_case_gives_its_own_frequency(tmp_path):
+    # a decode that selects the wrong pair reads far below full scale, and the
+    # case's window follows its own period
+    transfer_case(tmp_path, [1.5e6, 1.5e6, 1.5e6, 0.33e6, 1.5e6, 1.5e6], length=20e-6)
+    values, _ = figures(tmp_path)
+    assert values[3] == pytest.approx(0.33, rel=2e-3)
 
 
 def test_transfer_too_short_fails(tmp_path):
-    transfer_case(tmp_path, [1.5e6, 1.2e6, 0.3e6, 0.3e6])
+    transfer_case(tmp_path, [1.5e6, 1.2e6, 0.3e6, 0.3e6, 1.5e6, 1.5e6], length=4e-6)
     with pytest.raises(MeasureError):
+        post.transfer(tmp_path, VDD)
+
+
+def test_transfer_missing_case_fails(tmp_path):
+    transfer_case(tmp_path, [1.5e6] * 6, drop=5)
+    with pytest.raises(MeasureError, match="cases"):
         post.transfer(tmp_path, VDD)
 
 
@@ -88,6 +104,7 @@ def test_inl_of_straight_and_bowed_lines(tmp_path):
     inl_case(tmp_path, "a", 0.0)
     inl_case(tmp_path, "b", 0.02)
     inl_case(tmp_path, "c", 0.01)
+    inl_case(tmp_path, "d", 0.015)
     values = [value for name, value in post.inl(tmp_path, VDD)]
     # the line through the ends is the unbowed one, so the INL is the largest bow
     levels = post.INL_LEVELS
@@ -95,10 +112,11 @@ def test_inl_of_straight_and_bowed_lines(tmp_path):
     assert values[0] == pytest.approx(0.0, abs=0.05)
     assert values[1] == pytest.approx(expected_b, rel=0.05)
     assert values[2] == pytest.approx(expected_b / 2, rel=0.05)
+    assert values[3] == pytest.approx(expected_b * 0.75, rel=0.05)
 
 
 def test_inl_missing_level_fails(tmp_path):
-    for channel in "abc":
+    for channel in "abcd":
         inl_case(tmp_path, channel, 0.0)
     text = (tmp_path / "inl_b.dat").read_text().splitlines()
     (tmp_path / "inl_b.dat").write_text("\n".join(text[: len(text) // 2]) + "\n")

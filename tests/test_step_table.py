@@ -61,15 +61,19 @@ def test_movement_counts_must_agree():
 
 
 def test_held_shift_in_percent_of_full_scale():
-    coarse = [run("s1", "5", full_scale_mhz=1.5, trimmed_a_mhz=1.0, trimmed_b_mhz=1.0, trimmed_c_mhz=1.0)]
-    fine = [run("s1", "5", full_scale_mhz=1.49, trimmed_a_mhz=0.997, trimmed_b_mhz=1.0015, trimmed_c_mhz=1.0)]
+    coarse = [run("s1", "5", full_scale_mhz=1.5, trimmed_a_mhz=1.0, trimmed_b_mhz=1.0, trimmed_c_mhz=1.0,
+                  trimmed_d_mhz=1.0)]
+    fine = [run("s1", "5", full_scale_mhz=1.49, trimmed_a_mhz=0.997, trimmed_b_mhz=1.0015, trimmed_c_mhz=1.0,
+                trimmed_d_mhz=0.999)]
     assert max(step.held_shift(coarse, fine)) == pytest.approx(0.2)
     assert max(step.held_shift(fine, coarse)) == pytest.approx(0.003 / 1.49 * 100)
 
 
 def test_held_shift_needs_the_same_samples():
-    coarse = [run("s1", "5", full_scale_mhz=1.5, trimmed_a_mhz=1.0, trimmed_b_mhz=1.0, trimmed_c_mhz=1.0)]
-    fine = [run("s1", "6", full_scale_mhz=1.5, trimmed_a_mhz=1.0, trimmed_b_mhz=1.0, trimmed_c_mhz=1.0)]
+    coarse = [run("s1", "5", full_scale_mhz=1.5, trimmed_a_mhz=1.0, trimmed_b_mhz=1.0, trimmed_c_mhz=1.0,
+                  trimmed_d_mhz=1.0)]
+    fine = [run("s1", "6", full_scale_mhz=1.5, trimmed_a_mhz=1.0, trimmed_b_mhz=1.0, trimmed_c_mhz=1.0,
+                trimmed_d_mhz=1.0)]
     with pytest.raises(ValueError):
         step.held_shift(coarse, fine)
 
@@ -91,9 +95,10 @@ def test_read_runs_seed_and_codes(tmp_path):
     for sample, seed in (("tt_sample_1", 11), ("tt_sample_2", 12)):
         folder = tmp_path / "match" / sample
         folder.mkdir(parents=True)
-        (folder / "command.log").write_text(f"# seed {seed}\ncode_a = 30\ncode_b = 35\ncode_c = {seed}\n")
+        (folder / "command.log").write_text(f"# seed {seed}\ncode_a = 30\ncode_b = 35\ncode_c = {seed}\n"
+                                            f"code_d = {seed + 20}\n")
     runs = step.read_runs(tmp_path / "match")
-    assert step.write_codes(runs, tmp_path / "codes.csv") == ["11,30,35,11", "12,30,35,12"]
+    assert step.write_codes(runs, tmp_path / "codes.csv") == ["11,30,35,11,31", "12,30,35,12,32"]
 
 
 @pytest.mark.parametrize("text", ["", "nothing here\n", "f_fs_mhz = fast\n"])
@@ -112,4 +117,4 @@ def test_read_runs_missing_fails(tmp_path):
 
 def test_codes_need_a_seed(tmp_path):
     with pytest.raises(ValueError):
-        step.write_codes([run("s1", None, code_a=1, code_b=2, code_c=3)], tmp_path / "codes.csv")
+        step.write_codes([run("s1", None, code_a=1, code_b=2, code_c=3, code_d=4)], tmp_path / "codes.csv")

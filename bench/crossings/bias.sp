@@ -32,12 +32,15 @@ vvin_b   vin_b_s   0         0.20
 rvin_b   vin_b_s   vin_b     1k
 vvin_c   vin_c_s   0         0.35
 rvin_c   vin_c_s   vin_c     1k
+vvin_d   vin_d_s   0         0.10
+rvin_d   vin_d_s   vin_d     1k
 rsel0    0         sel0      1k
 rsel1    0         sel1      1k
 rlow     0         low       1k
 rhigh    vdd       high      1k
 
-xdut vdd 0 vin_a vin_b vin_c vref ibias en sel0 sel1
+xdut vdd 0 vin_a vin_b vin_c vin_d vref ibias en sel0 sel1
++ low low low low low high
 + low low low low low high
 + low low low low low high
 + low low low low low high

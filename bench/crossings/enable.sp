@@ -3,7 +3,7 @@ Ledra enable toggled while running
 * enable.sp  en low for 2 us while the channel runs, then high again
 * ==============================================================================
 
-* Channel A at 0.45 V, unselected inputs at 0.20 V and 0.35 V. Windows are in
+* Channel A at 0.45 V, unselected inputs at 0.20, 0.35 and 0.10 V. Windows are in
 * full-scale periods of ss_cold (0.8 us). en is high for eleven periods, low
 * for 2 us and high again for ten periods. The two high phases are equal
 * because the drive's enable is a pulse source.
@@ -11,6 +11,7 @@ Ledra enable toggled while running
 .param code_a = 32
 .param code_b = 32
 .param code_c = 32
+.param code_d = 32
 .param t_en   = 0.2u
 
 .include spice/ledra.spice
@@ -19,6 +20,7 @@ Ledra enable toggled while running
 vvin_a vin_a_s 0 0.45
 vvin_b vin_b_s 0 0.20
 vvin_c vin_c_s 0 0.35
+vvin_d vin_d_s 0 0.10
 vsel0  sel0_s  0 0
 vsel1  sel1_s  0 0
 

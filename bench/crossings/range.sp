@@ -10,6 +10,7 @@ Ledra inputs outside the range
 .param code_a = 32
 .param code_b = 32
 .param code_c = 32
+.param code_d = 32
 .param t_en   = 0.2u
 .param t_low  = 4u
 .param t_back = 19u
@@ -23,6 +24,7 @@ vvin_a vin_a_s 0 pwl(0 0.30 {t_low} 0.30 {t_low+1n} 0.05 {t_back} 0.05 {t_back+1
 + {t_high} 0.30 {t_high+1n} 0.50 {t_ret} 0.50 {t_ret+1n} 0.30)
 vvin_b vin_b_s 0 0.20
 vvin_c vin_c_s 0 0.35
+vvin_d vin_d_s 0 0.10
 vsel0  sel0_s  0 0
 vsel1  sel1_s  0 0
 

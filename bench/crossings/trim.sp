@@ -9,6 +9,7 @@ Ledra trim codes 0 and 63 at 0.3 V
 .param code_a = 32
 .param code_b = 32
 .param code_c = 32
+.param code_d = 32
 .param t_en   = 0.2u
 .param vsel   = 0.45
 
@@ -18,6 +19,7 @@ Ledra trim codes 0 and 63 at 0.3 V
 vvin_a vin_a_s 0 {vsel}
 vvin_b vin_b_s 0 0.20
 vvin_c vin_c_s 0 0.35
+vvin_d vin_d_s 0 0.10
 vsel0  sel0_s  0 0
 vsel1  sel1_s  0 0
 
