@@ -1,13 +1,16 @@
 # ==============================================================================
-# trim.py  Offset trim of the three channels
+# trim.py  Offset trim of the four channels
 # ==============================================================================
+from dataclasses import dataclass
+
 from ledra import model
 
-CHANNELS = "abc"
+CHANNELS = "abcd"
 BITS = 6
 MID_CODE = 32
 LOW_INPUT = 0.10
 FULL_INPUT = 0.45
+DISCARDED_CODES = 2
 
 
 class TrimError(RuntimeError):
@@ -91,8 +94,12 @@ class TesterBackend:
 
     The tester object gives select(channel, level), write_trim(channel, code)
     and read_code(), which waits for the next valid strobe and returns
-    (code, overflow). The first code after every write is discarded, because
-    its gate can span the change."""
+    (code, overflow). The first two codes after every write of sel or of a
+    trim code are discarded. The first gate can span the change, and the
+    second can open while the loop still settles, which after a change of sel
+    takes up to five periods. A tester may instead pulse run low at least
+    five periods after the change, and then keep the first code after the
+    pulse, since its gate opens on the first edge after run rises."""
 
     def __init__(self, tester, gate=0, clock_hz=20e6):
         if gate not in (0, 1, 2, 3):
@@ -119,23 +126,38 @@ class TesterBackend:
                 self.tester.select(channel, level)
             self.tester.write_trim(channel, code)
             self.state = (channel, level, code)
-            self.read()
+            for _ in range(DISCARDED_CODES):
+                self.read()
         return self.periods * self.clock_hz / self.read()
 
 
-class SimulatorBackend:
-    """Frequencies from a transient of the whole channel in one libngspice
-    session, which is halted to change the input or the code and resumed.
-    A new channel starts a new transient."""
+@dataclass(frozen=True)
+class Periods:
+    """Periods that a simulated measure lets settle after the transient
+    starts and after a change, and that it counts in a trial and in a
+    precise read."""
 
-    def __init__(self, session, vdd, run_factory, step, settle):
+    start: float
+    change: float
+    trial: int
+    final: int
+
+
+class SimulatorBackend:
+    """Frequencies from one transient of the whole channel in a libngspice
+    session. The run is halted at an edge of fout to change the select, the
+    input or the code, and resumed. A measure asked again with nothing
+    changed in between gives the same reading."""
+
+    def __init__(self, session, vdd, run_factory, step, periods):
         self.session = session
         self.vdd = vdd
         self.run_factory = run_factory
         self.step = step
-        self.input_settle, self.trial_settle, self.trial_count, self.final_settle, self.final_count = settle
+        self.periods = periods
         self.run = None
         self.state = None
+        self.last = None
 
     def start(self, channel):
         # reset puts the circuit back at time zero, so the new transient's
@@ -147,9 +169,19 @@ class SimulatorBackend:
         self.run.set_code(MID_CODE)
         self.state = (channel, None, MID_CODE)
 
+    def switch(self, channel):
+        """Select another channel in the running transient. Its code sources
+        hold whatever was last written to them, so the code is written again."""
+        self.run.select(channel)
+        self.state = (channel, None, None)
+
     def measure(self, channel, level, code, precise=False):
-        if self.state is None or self.state[0] != channel:
+        if self.last and self.last[0] == (channel, level, code, precise):
+            return self.last[1]
+        if self.run is None:
             self.start(channel)
+        elif channel != self.state[0]:
+            self.switch(channel)
         _, old_level, old_code = self.state
         if code != old_code:
             self.run.set_code(code)
@@ -158,7 +190,13 @@ class SimulatorBackend:
             if old_level is None:
                 self.run.period = 1.0 / (3.3e6 * level)
         self.state = (channel, level, code)
-        if precise:
-            return self.run.frequency(self.final_settle, self.final_count)
-        settle = self.input_settle if level != old_level else self.trial_settle
-        return self.run.frequency(settle, self.trial_count)
+
+        if self.run.edge is None:
+            settle = self.periods.start
+        elif (level, code) != (old_level, old_code):
+            settle = self.periods.change
+        else:
+            settle = 0
+        value = self.run.frequency(settle, self.periods.final if precise else self.periods.trial)
+        self.last = ((channel, level, code, precise), value)
+        return value

@@ -21,10 +21,9 @@ CHANGES = [("input 0.30 to 0.10 V", "input", LOW_INPUT),
 
 
 def periods_after(run, count):
-    start = run.simulated
-    run.frequency(count - 1, 1)
-    edges = run._edges(start)[:count + 1]
-    return np.diff(edges)
+    """Rising-edge periods from the edge where the change was made."""
+    edges = [run.edge] + [run.next_edge() for _ in range(2 * count)]
+    return np.diff(edges[::2])
 
 
 def main():

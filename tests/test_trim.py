@@ -8,7 +8,9 @@ import pytest
 
 from ledra import model
 from ledra import trim as procedure
-from ledra.trim import LOW_INPUT, ModelBackend, TrimError, binary_search, gain, trim, trim_channel
+from ledra.trim import (CHANNELS, FULL_INPUT, LOW_INPUT, ModelBackend, TrimError, binary_search, gain, trim,
+                        trim_channel)
+
 
 def linear(offset_lsb, step=1.0):
     """Frequency of a channel whose offset-free code is 32 + offset_lsb."""
@@ -71,7 +73,7 @@ def test_equal_neighbours_take_the_lower_code_both_orders():
 # ------------------------------------------------------------------------------
 
 def channels(offsets_mv):
-    return {channel: replace(model.TYPICAL, v_os=offset * 1e-3) for channel, offset in zip("abc", offsets_mv)}
+    return {channel: replace(model.TYPICAL, v_os=offset * 1e-3) for channel, offset in zip(CHANNELS, offsets_mv)}
 
 
 def best_code(parameters, target):
@@ -79,26 +81,32 @@ def best_code(parameters, target):
 
 
 def test_model_trim_finds_the_best_code_of_each_channel():
-    parameters = channels([0.0, 4.0, -6.0])
+    parameters = channels([0.0, 4.0, -6.0, 2.5])
     codes, target = trim(ModelBackend(parameters))
     slope, _ = gain(ModelBackend(parameters))
     assert target == pytest.approx(slope * LOW_INPUT)
-    for channel in "abc":
+    assert sorted(codes) == list(CHANNELS)
+    for channel in CHANNELS:
         assert codes[channel] == best_code(parameters[channel], target)
     # a 4 mV offset is about 3.5 LSB of follower current, so b moves up
     assert codes["b"] - codes["a"] in (3, 4)
     assert codes["a"] - codes["c"] in (5, 6)
+    assert codes["d"] - codes["a"] in (2, 3)
 
 
 def test_model_trim_reaches_both_ends_of_the_code():
-    parameters = channels([0.0, 40.0, -40.0])
+    parameters = channels([0.0, 40.0, -40.0, 0.0])
     codes, _ = trim(ModelBackend(parameters))
     assert codes["b"] == 63
     assert codes["c"] == 0
+    parameters = channels([0.0, -40.0, 0.0, 40.0])
+    codes, _ = trim(ModelBackend(parameters))
+    assert codes["b"] == 0
+    assert codes["d"] == 63
 
 
 def test_given_gain_replaces_channel_a():
-    parameters = channels([0.0, 0.0, 0.0])
+    parameters = channels([0.0, 0.0, 0.0, 0.0])
     backend = ModelBackend(parameters)
     slope, _ = gain(backend)
     codes, target = trim(backend, slope=slope * 1.05)
@@ -109,8 +117,8 @@ def test_given_gain_replaces_channel_a():
 
 
 def test_model_backend_needs_each_channel():
-    with pytest.raises(TrimError, match="channel 'c'"):
-        trim(ModelBackend(channels([0.0, 0.0])))
+    with pytest.raises(TrimError, match="channel 'd'"):
+        trim(ModelBackend(channels([0.0, 0.0, 0.0])))
 
 
 # ------------------------------------------------------------------------------
@@ -118,13 +126,15 @@ def test_model_backend_needs_each_channel():
 # ------------------------------------------------------------------------------
 
 class ScriptedTester:
-    """Counter codes of a model channel at gate 0 and 20 MHz. The first code
-    after a write holds the old frequency, as a gate spanning it would."""
+    """Counter codes of a model channel at gate 0 and 20 MHz. After a write
+    the first code holds the old frequency, as a gate spanning it would, and
+    the second one lies half way, as a gate opened while the loop settles."""
 
     def __init__(self, parameters, replies=None):
         self.parameters = parameters
         self.channel, self.level, self.code = "a", LOW_INPUT, 32
-        self.stale = None
+        self.stale = []
+        self.old = None
         self.replies = replies
         self.reads = 0
 
@@ -133,44 +143,52 @@ class ScriptedTester:
         return round(16 * 20e6 / f)
 
     def select(self, channel, level):
-        self.stale = self.count()
+        self.old = self.count()
         self.channel, self.level = channel, level
 
     def write_trim(self, channel, code):
-        if self.stale is None:
-            self.stale = self.count()
+        old = self.old or self.count()
         self.code = code
+        self.stale = [old, (old + self.count()) // 2]
+        self.old = None
 
     def read_code(self):
         self.reads += 1
         if self.replies:
             return self.replies.pop(0)
-        if self.stale is not None:
-            value, self.stale = self.stale, None
-            return value, False
+        if self.stale:
+            return self.stale.pop(0), False
         return self.count(), False
 
 
 def test_tester_trim_matches_the_model_trim():
-    parameters = channels([0.0, 3.0, -2.0])
+    parameters = channels([0.0, 3.0, -2.0, 1.5])
     model_codes, _ = trim(ModelBackend(parameters))
     tester_codes, _ = trim(procedure.TesterBackend(ScriptedTester(parameters)))
     assert tester_codes == model_codes
+    assert sorted(tester_codes) == list(CHANNELS)
 
 
-def test_tester_discards_the_first_code_after_a_write():
-    parameters = channels([0.0, 0.0, 0.0])
+def test_tester_discards_two_codes_after_a_write():
+    parameters = channels([0.0, 0.0, 0.0, 0.0])
     tester = ScriptedTester(parameters)
     backend = procedure.TesterBackend(tester)
     low = backend.measure("a", LOW_INPUT, 32)
     high = backend.measure("a", LOW_INPUT, 63)
-    assert tester.reads == 4
+    assert tester.reads == 6
     assert high > low
     assert high == pytest.approx(16 * 20e6 / tester.count())
+    # a channel change is a write as well
+    other = backend.measure("d", LOW_INPUT, 63)
+    assert tester.reads == 9
+    assert other == pytest.approx(high)
+    # no write, no discard
+    assert backend.measure("d", LOW_INPUT, 63) == pytest.approx(other)
+    assert tester.reads == 10
 
 
 def test_tester_frequency_from_code_and_gate():
-    tester = ScriptedTester(channels([0.0, 0.0, 0.0]), replies=[(1000, False), (3200, False)])
+    tester = ScriptedTester(channels([0.0, 0.0, 0.0, 0.0]), replies=[(1000, False), (1100, False), (3200, False)])
     assert procedure.TesterBackend(tester, gate=1).measure("a", LOW_INPUT, 32) == pytest.approx(64 * 20e6 / 3200)
 
 
@@ -181,8 +199,12 @@ def test_tester_frequency_from_code_and_gate():
     ((1 << 20, False), "garbled"),
     ((1000, True), "overflowed"),
 ])
-def test_tester_refuses_missing_garbled_and_overflowed_codes(reply, message):
-    tester = ScriptedTester(channels([0.0, 0.0, 0.0]), replies=[(1000, False), reply])
+@pytest.mark.parametrize("position", [0, 1, 2])
+def test_tester_refuses_missing_garbled_and_overflowed_codes(reply, message, position):
+    # a bad code fails in a discarded read as well as in the kept one
+    replies = [(1000, False)] * 3
+    replies[position] = reply
+    tester = ScriptedTester(channels([0.0, 0.0, 0.0, 0.0]), replies=replies)
     with pytest.raises(TrimError, match=message):
         procedure.TesterBackend(tester).measure("a", LOW_INPUT, 32)
 
@@ -193,8 +215,8 @@ def test_tester_refuses_a_bad_gate():
 
 
 def test_trim_channel_searches_at_the_low_input():
-    backend = ModelBackend(channels([0.0, 0.0, 0.0]))
-    trim_channel(backend, "b", 330e3)
+    backend = ModelBackend(channels([0.0, 0.0, 0.0, 0.0]))
+    trim_channel(backend, "d", 330e3)
     assert {level for _, level, _ in backend.log} == {LOW_INPUT}
 
 
@@ -229,9 +251,9 @@ def test_tester_discards_the_gate_that_spans_a_code_write(tmp_path):
     # a 16 LSB step half way through the third gate of 16 periods
     before = model.frequency(model.TYPICAL, LOW_INPUT, 24)
     after = model.frequency(model.TYPICAL, LOW_INPUT, 40)
-    halves = [0.5 / before] * 2 * 40 + [0.5 / after] * 2 * 40
+    halves = [0.5 / before] * 2 * 40 + [0.5 / after] * 2 * 48
     codes = counter_codes(halves, 0, tmp_path)
-    assert len(codes) >= 4
+    assert len(codes) >= 5
     pure_before, pure_after = 16 * 20e6 / before, 16 * 20e6 / after
     assert abs(codes[1][0] - pure_before) <= 1
     mixed = codes[2][0]
@@ -240,6 +262,38 @@ def test_tester_discards_the_gate_that_spans_a_code_write(tmp_path):
     lsb_counts = (pure_before - pure_after) / 16
     assert abs(mixed - pure_after) > 6 * lsb_counts
 
-    backend = procedure.TesterBackend(RecordedTester(codes, at_write=2))
-    measured = backend.measure("a", LOW_INPUT, 40)
+    tester = RecordedTester(codes, at_write=2)
+    measured = procedure.TesterBackend(tester).measure("a", LOW_INPUT, 40)
+    assert tester.next == 5
     assert abs(16 * 20e6 / measured - pure_after) <= 1
+
+
+def test_tester_discards_two_codes_after_a_select_change_before_a_gate_closes(tmp_path):
+    from ledra.logic import counter_codes
+
+    # sel goes from B at 0.45 V to C at 0.10 V four clk cycles before the
+    # third gate of 16 periods would close, and the first five periods after
+    # it run 2 % fast while the loop settles
+    before = model.frequency(model.TYPICAL, FULL_INPUT, 32)
+    after = model.frequency(model.TYPICAL, LOW_INPUT, 32)
+    settling = after * 1.02
+    early = 4 * 50e-9
+    halves = [0.5 / before] * (2 * 48 - 1)
+    halves += [0.5 / before - early + early * before / settling]
+    halves += [0.5 / settling] * 2 * 5 + [0.5 / after] * 2 * 34
+    codes = counter_codes(halves, 0, tmp_path)
+    assert len(codes) >= 5
+    pure_before, pure_after = 16 * 20e6 / before, 16 * 20e6 / after
+    assert abs(codes[1][0] - pure_before) <= 1
+    # the gate that spans the change reads near the old frequency
+    assert codes[2][0] < (pure_before + pure_after) / 2
+    # the next gate opens at the change and reads 0.6 % fast, as one discarded
+    # code would leave it
+    assert codes[3][0] < pure_after - 4
+    assert abs(codes[4][0] - pure_after) <= 1
+
+    tester = RecordedTester(codes, at_write=2)
+    measured = procedure.TesterBackend(tester).measure("c", LOW_INPUT, 32)
+    assert tester.next == 5
+    assert abs(16 * 20e6 / measured - pure_after) <= 1
+    assert abs(16 * 20e6 / measured - codes[3][0]) > 4
