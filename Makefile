@@ -31,7 +31,7 @@ DIGITAL_SPICE := build/spice/ledra_digital.spice
 
 venv: $(VENV_OK)
 
-.PHONY: venv all ctrl digital dac tables layout layout-png test transfer crossings match-long trim-settle step-table model-report datasheet-plots system-corners counter-gates logic jitter flow clean clean-ctrl
+.PHONY: venv all ctrl digital dac tables layout layout-png test transfer crossings mode-changes match-long trim-settle step-table model-report datasheet-plots system-corners counter-gates logic jitter flow clean clean-ctrl
 
 all: ctrl digital dac tables layout
 
@@ -140,7 +140,7 @@ tables: $(VENV_OK)
 test: $(VENV_OK)
 	$(PYTHON) -m pytest -q tests
 
-# Transfer of all three channels at tt, from the inl testbench's staircase
+# Transfer of all four channels at tt, from the inl testbench's staircase
 transfer: ctrl layout $(VENV_OK)
 	signoff sim signoff/ledra.toml inl --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/transfer_plot.py build/signoff/ledra.sim.inl/spec/inl/tt doc/transfer_tt.png
@@ -154,6 +154,18 @@ crossings: ctrl layout $(VENV_OK)
 	    'signoff sim bench/crossings.toml $$0 --corner $$1 --out build/crossings/$$0/$$1 \
 	    > build/crossings/logs/$$0.$$1.log 2>&1; head -n 1 build/crossings/logs/$$0.$$1.log' || true
 	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.rst
+
+# Mode changes of the whole channel at the four corners, outside CI, JOBS runs
+# at a time, each into its own folder. A run that fails leaves no figure,
+# which the table lists as a miss and fails on.
+MODE_BUILD ?= build/mode-changes
+
+mode-changes: ctrl layout $(VENV_OK)
+	@mkdir -p $(MODE_BUILD)/logs
+	$(PYTHON) scripts/mode_table.py --list | xargs -P $(JOBS) -L 1 sh -c \
+	    'signoff sim bench/modes.toml $$0 --corner $$1 --out $(MODE_BUILD)/$$0/$$1 \
+	    > $(MODE_BUILD)/logs/$$0.$$1.log 2>&1; head -n 1 $(MODE_BUILD)/logs/$$0.$$1.log' || true
+	$(PYTHON) scripts/mode_table.py $(MODE_BUILD) doc/mode_changes.rst
 
 clean: clean-ctrl
 	rm -rf build
@@ -176,7 +188,7 @@ trim-settle: ctrl layout $(VENV_OK)
 	signoff sim bench/trim_settle.toml trim_settle --corner tt --out build/trim-settle
 
 # Model bench at the four corners, then the model's records over them: full
-# linearity, all 64 codes and the three channels (doc/model.rst)
+# linearity, all 64 codes and the four channels (doc/model.rst)
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 
 model-report: ctrl digital layout $(VENV_OK)

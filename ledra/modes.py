@@ -2,6 +2,7 @@
 # modes.py  Figures of the start-up and mode-change testbenches
 # ==============================================================================
 import sys
+from functools import partial
 
 import numpy as np
 
@@ -13,37 +14,62 @@ from ledra.waveform import read_wrdata
 # Windows, in oscillator periods
 # ------------------------------------------------------------------------------
 SETTLE_MIN_PERIODS = 8
+CHANGE_MIN_PERIODS = 7
+SETTLED_BEFORE = 2
 REFERENCE_PERIODS = 4
 TRIM_SKIP, TRIM_MEASURE = 3, 4
 TRIM_CODES = (0, 32, 63)
 RANGE_LEVELS = {"low": 0.05, "high": 0.50}
 RANGE_RETURN = 0.30
+TOLERANCE = 0.01
+
+# ------------------------------------------------------------------------------
+# Pin changes, each pin with its edge and its delay from the change
+# ------------------------------------------------------------------------------
+SKEW = 5e-9
+EDGE_TOLERANCE = 1e-9
+SELECT_PINS = ("v(sel0_s)", "v(sel1_s)")
+PASS_D = (("v(sel1_s)", "rise", 0.0), ("v(sel0_s)", "fall", SKEW))
+PASS_A = (("v(sel0_s)", "fall", 0.0), ("v(sel1_s)", "rise", SKEW))
+C_TO_D = (("v(sel0_s)", "rise", 0.0),)
+D_TO_A = (("v(sel0_s)", "fall", 0.0), ("v(sel1_s)", "fall", 0.0))
+TRIM_WRITE = tuple((f"v(tc{bit})", "rise", 0.0) for bit in range(6))
 
 
-def settling(edges, origin, stop, what):
+def settling(edges, origin, stop, what, minimum=SETTLE_MIN_PERIODS):
     """Periods from origin until the fout edges between origin and stop settle."""
     inside = edges[(edges > origin) & (edges <= stop)]
-    if len(inside) < SETTLE_MIN_PERIODS + 1:
-        raise MeasureError(f"{what}: {len(inside)} edges, {SETTLE_MIN_PERIODS + 1} needed")
-    return startup_periods(inside, origin)
+    if len(inside) < minimum + 1:
+        raise MeasureError(f"{what}: {len(inside)} edges, {minimum + 1} needed")
+    return startup_periods(inside, origin, TOLERANCE)
 
 
-def power_downs(wave, vdd):
-    """Falls of the gated enable after it first rises."""
-    active = wave["v(xdut.xcore.active)"]
-    rises = crossings(wave.scale, active, vdd / 2, "rise")
-    if len(rises) == 0:
-        raise MeasureError("the gated enable never rises")
-    falls = crossings(wave.scale, active, vdd / 2, "fall")
-    return int(np.sum(falls > rises[0]))
+def edge_count(wave, name, vdd):
+    return sum(len(crossings(wave.scale, wave[name], vdd / 2, edge)) for edge in ("rise", "fall"))
 
 
 def change(wave, name, vdd, edge):
-    """The one crossing of a bench pin at vdd/2."""
+    """The one crossing of a bench pin at vdd/2, with no crossing back."""
     found = crossings(wave.scale, wave[name], vdd / 2, edge)
-    if len(found) != 1:
-        raise MeasureError(f"{name}: {len(found)} {edge} edges, one expected")
+    others = edge_count(wave, name, vdd) - len(found)
+    if len(found) != 1 or others:
+        raise MeasureError(f"{name}: {len(found)} {edge} and {others} other edges, one {edge} expected")
     return found[0]
+
+
+def change_time(wave, vdd, pins):
+    """Edge of the first listed pin, once every pin has changed as listed."""
+    times = [change(wave, name, vdd, edge) for name, edge, _ in pins]
+    origin = times[0]
+    for (name, edge, delay), time in zip(pins, times):
+        if abs(time - origin - delay) > EDGE_TOLERANCE:
+            raise MeasureError(f"{name} {edge}s {(time - origin) * 1e9:.1f} ns after the change, "
+                               f"{delay * 1e9:g} ns expected")
+    listed = {name for name, _, _ in pins}
+    for name in SELECT_PINS:
+        if name not in listed and edge_count(wave, name, vdd):
+            raise MeasureError(f"{name} moves, but the change leaves it alone")
+    return origin
 
 
 # ------------------------------------------------------------------------------
@@ -72,35 +98,24 @@ def enable(folder, vdd):
     return [("periods", settling(edges, rises[1], stop, "after en returns"))]
 
 
-def select(folder, vdd):
-    wave = read_wrdata(folder / "select.dat")
+def mode_change(folder, vdd, pins):
+    wave = read_wrdata(folder / "change.dat")
     edges = fout_edges(wave, vdd)
-    switch = change(wave, "v(sel1_s)", vdd, "rise")
-    if change(wave, "v(sel0_s)", vdd, "fall") < switch:
-        raise MeasureError("sel0 falls before sel1 rises, so code 3 never shows")
-    return [("periods", settling(edges, switch, wave.scale[-1], "after the switch")),
-            ("power_downs", power_downs(wave, vdd))]
+    origin = change_time(wave, vdd, pins)
 
+    # running and settled before the change
+    start = change(wave, "v(en)", vdd, "rise")
+    if start >= origin:
+        raise MeasureError("en rises after the change")
+    before = edges[(edges > start) & (edges < origin)]
+    if len(before) < SETTLED_BEFORE + 1:
+        raise MeasureError(f"{len(before)} edges before the change, {SETTLED_BEFORE + 1} needed")
+    periods = np.diff(before)[-SETTLED_BEFORE:]
+    if np.any(np.abs(periods - periods[-1]) > TOLERANCE * periods[-1]):
+        raise MeasureError("the channel has not settled before the change")
 
-def hold(folder, vdd):
-    wave = read_wrdata(folder / "hold.dat")
-    edges = fout_edges(wave, vdd)
-    start = change(wave, "v(sel0_s)", vdd, "rise")
-    stop = change(wave, "v(sel0_s)", vdd, "fall")
-
-    before = edges[(edges > enable_time(wave, vdd)) & (edges <= start)]
-    if len(before) < REFERENCE_PERIODS + 1:
-        raise MeasureError(f"{len(before)} edges before code 3, {REFERENCE_PERIODS + 1} needed")
-    reference = REFERENCE_PERIODS / (before[-1] - before[-1 - REFERENCE_PERIODS])
-
-    # mean over the periods that overlap code 3
-    after = edges[edges > stop]
-    if len(after) == 0:
-        raise MeasureError("no edge after code 3, the channel stopped")
-    span = edges[(edges >= before[-1]) & (edges <= after[0])]
-    window = (len(span) - 1) / (span[-1] - span[0])
-    shift = abs(window - reference) / reference * 100.0
-    return [("shift_pct", shift), ("power_downs", power_downs(wave, vdd))]
+    return [("periods", settling(edges, origin, wave.scale[-1], "after the change",
+                                 CHANGE_MIN_PERIODS))]
 
 
 def trim(folder, vdd):
@@ -138,8 +153,13 @@ def outside(folder, vdd):
     return figures
 
 
-BENCHES = {"osc": osc, "enable": enable, "select": select, "hold": hold, "trim": trim,
-           "range": outside}
+BENCHES = {"osc": osc, "enable": enable, "trim": trim, "range": outside,
+           "settle": partial(mode_change, pins=PASS_D),
+           "pass_d": partial(mode_change, pins=PASS_D),
+           "pass_a": partial(mode_change, pins=PASS_A),
+           "c_to_d": partial(mode_change, pins=C_TO_D),
+           "d_to_a": partial(mode_change, pins=D_TO_A),
+           "trim_write": partial(mode_change, pins=TRIM_WRITE)}
 
 
 def main(argv):

@@ -23,7 +23,7 @@ CROSSING_CORNERS = ["ss_cold", "ff_hot_1v62", "fs_hot", "fs_cold", "sf_hot", "sf
                     "ss_hot_rc_low", "ff_cold_rc_high"]
 MODE_CORNERS = ["tt", "ss_cold", "ff_hot"]
 BLOCK_BENCHES = ["bias", "stability", "core", "osc", "vi_mirror", "dac", "opamp_block"]
-MODE_BENCHES = ["range", "trim", "enable", "select", "hold"]
+MODE_BENCHES = ["range", "trim", "enable"]
 
 
 def runs():

@@ -104,70 +104,156 @@ def test_garbled_waveform_fails(tmp_path):
 
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(WaveformError):
-        modes.select(tmp_path, VDD)
+        modes.enable(tmp_path, VDD)
 
 
 # ------------------------------------------------------------------------------
-# Select from B to C
+# Mode changes
 # ------------------------------------------------------------------------------
-def select_case(folder, skew=5e-9, dip=False):
-    edges = np.concatenate((train(0.5e-6, [1.4e-6] * 3), train(6.3e-6, [1.5e-6] + [0.9e-6] * 10)))
-    time = np.arange(0, edges[-1] + 0.3e-6, STEP)
-    active = step(time, [(0.2e-6, VDD)] + ([(6.0e-6, 0.0), (6.1e-6, VDD)] if dip else []))
-    write(folder / "select.dat", {
-        "time": time, "v(fout)": pulses(time, edges), "v(en)": step(time, [(0.2e-6, VDD)]),
-        "v(sel0_s)": step(time, [(6e-6 + skew, 0.0)], first=VDD),
-        "v(sel1_s)": step(time, [(6e-6, VDD)]), "v(xdut.xcore.active)": active})
+def pin(time, changes, first=0.0):
+    """A pin with a 1 ns edge to each (time, value) in turn."""
+    points_t, points_v, level = [0.0], [first], first
+    for at, value in changes:
+        points_t += [at, at + 1e-9]
+        points_v += [level, value]
+        level = value
+    return np.interp(time, points_t, points_v)
 
 
-def test_select_periods_and_no_power_down(tmp_path):
-    select_case(tmp_path)
-    figures = dict(modes.select(tmp_path, VDD))
-    # switch at 6 us, settled from the edge at 7.8 us, over 0.9 us
-    assert figures["periods"] == pytest.approx(1.8 / 0.9, abs=0.02)
-    assert figures["power_downs"] == 0
+def change_case(folder, pins, before=1.5e-6, after=(1.2e-6, 0.95e-6, 1e-6), count=9,
+                en=((0.2e-6, VDD),), t_change=6.4e-6, last=None):
+    """Settled periods before the change, then the listed periods after it."""
+    first = train(0.5e-6, [before] * 3) if last is None else train(0.5e-6, [before, before, last])
+    periods = list(after) + [after[-1]] * (count - len(after))
+    second = train(first[-1] + 0.5e-6 if first[-1] + 0.5e-6 > t_change else t_change + 0.3e-6, periods)
+    edges = np.concatenate((first, second))
+    time = np.arange(0, edges[-1] + 0.3e-6, STEP / 4)
+    columns = {"time": time, "v(fout)": pulses(time, edges), "v(en)": pin(time, en)}
+    for name, (level, changes) in pins.items():
+        columns[name] = pin(time, [(t_change + delay, value) for delay, value in changes], level)
+    write(folder / "change.dat", columns)
 
 
-def test_select_counts_power_down(tmp_path):
-    select_case(tmp_path, dip=True)
-    assert dict(modes.select(tmp_path, VDD))["power_downs"] == 1
+def select_pins(first, second):
+    """sel0 and sel1 from B (01) to C (10), the first named bit 5 ns before the other."""
+    moves = {"v(sel0_s)": (VDD, 0.0), "v(sel1_s)": (0.0, VDD)}
+    delays = {first: 0.0, second: 5e-9}
+    return {name: (start, [(delays[name], end)]) for name, (start, end) in moves.items()}
 
 
-def test_select_with_bits_in_the_wrong_order_fails(tmp_path):
-    select_case(tmp_path, skew=-5e-9)
+PASS_D = select_pins("v(sel1_s)", "v(sel0_s)")
+PASS_A = select_pins("v(sel0_s)", "v(sel1_s)")
+
+
+def test_settle_counts_from_the_first_bit(tmp_path):
+    change_case(tmp_path, PASS_D)
+    (name, value), = modes.BENCHES["settle"](tmp_path, VDD)
+    # change at 6.4 us, first edge 6.7 us, settled from the edge at 8.85 us, over 1 us
+    assert name == "periods"
+    assert value == pytest.approx(2.45, abs=0.01)
+
+
+def test_pass_a_counts_from_sel0(tmp_path):
+    change_case(tmp_path, PASS_A, after=(2.5e-6, 1e-6))
+    (_, value), = modes.BENCHES["pass_a"](tmp_path, VDD)
+    # settled from the edge at 9.2 us
+    assert value == pytest.approx(2.8, abs=0.01)
+
+
+@pytest.mark.parametrize("bench, pins", [("settle", PASS_A), ("pass_a", PASS_D)])
+def test_bits_in_the_other_order_fail(tmp_path, bench, pins):
+    change_case(tmp_path, pins)
     with pytest.raises(MeasureError):
-        modes.select(tmp_path, VDD)
+        modes.BENCHES[bench](tmp_path, VDD)
 
 
-# ------------------------------------------------------------------------------
-# Code 3 held
-# ------------------------------------------------------------------------------
-def hold_case(folder, factor):
-    period = 1 / 1.5e6
-    before = train(0.5e-6, [period] * 8)
-    during = train(before[-1], [period / factor] * 2)[1:]
-    after = train(during[-1], [period] * 5)[1:]
-    edges = np.concatenate((before, during, after))
-    start = before[-1] + 0.1e-6
-    # a fine step, since a 2 ns step moves a two-period mean by 0.1 %
-    time = np.arange(0, edges[-1] + 0.3e-6, STEP / 10)
-    write(folder / "hold.dat", {
-        "time": time, "v(fout)": pulses(time, edges), "v(en)": step(time, [(0.2e-6, VDD)]),
-        "v(sel0_s)": step(time, [(start, VDD), (start + 1e-6, 0.0)]),
-        "v(xdut.xcore.active)": step(time, [(0.2e-6, VDD)])})
+def test_skew_of_twice_the_bench_fails(tmp_path):
+    pins = dict(PASS_D)
+    pins["v(sel0_s)"] = (VDD, [(10e-9, 0.0)])
+    change_case(tmp_path, pins)
+    with pytest.raises(MeasureError):
+        modes.BENCHES["settle"](tmp_path, VDD)
 
 
-@pytest.mark.parametrize("factor", [1.01, 0.99])
-def test_hold_shift_either_sign(tmp_path, factor):
-    hold_case(tmp_path, factor)
-    figures = dict(modes.hold(tmp_path, VDD))
-    assert figures["shift_pct"] == pytest.approx(1.0, abs=0.03)
-    assert figures["power_downs"] == 0
+def test_bit_that_returns_fails(tmp_path):
+    pins = dict(PASS_D)
+    pins["v(sel0_s)"] = (VDD, [(5e-9, 0.0), (1e-6, VDD)])
+    change_case(tmp_path, pins)
+    with pytest.raises(MeasureError):
+        modes.BENCHES["settle"](tmp_path, VDD)
 
 
-def test_hold_without_change_reads_zero(tmp_path):
-    hold_case(tmp_path, 1.0)
-    assert dict(modes.hold(tmp_path, VDD))["shift_pct"] == pytest.approx(0.0, abs=0.02)
+def test_c_to_d_with_sel1_moving_fails(tmp_path):
+    change_case(tmp_path, {"v(sel0_s)": (0.0, [(0.0, VDD)]), "v(sel1_s)": (VDD, [])})
+    assert modes.BENCHES["c_to_d"](tmp_path, VDD)[0][1] == pytest.approx(2.45, abs=0.01)
+    change_case(tmp_path, {"v(sel0_s)": (0.0, [(0.0, VDD)]), "v(sel1_s)": (VDD, [(0.0, 0.0)])})
+    with pytest.raises(MeasureError):
+        modes.BENCHES["c_to_d"](tmp_path, VDD)
+
+
+def test_d_to_a_needs_both_bits_together(tmp_path):
+    both = {"v(sel0_s)": (VDD, [(0.0, 0.0)]), "v(sel1_s)": (VDD, [(0.0, 0.0)])}
+    change_case(tmp_path, both)
+    assert modes.BENCHES["d_to_a"](tmp_path, VDD)[0][1] == pytest.approx(2.45, abs=0.01)
+    both["v(sel1_s)"] = (VDD, [(5e-9, 0.0)])
+    change_case(tmp_path, both)
+    with pytest.raises(MeasureError):
+        modes.BENCHES["d_to_a"](tmp_path, VDD)
+
+
+def trim_pins(late=None):
+    pins = {f"v(tc{bit})": (0.0, [(0.0, VDD)]) for bit in range(6)}
+    pins.update({"v(sel0_s)": (0.0, []), "v(sel1_s)": (VDD, [])})
+    if late is not None:
+        pins[f"v(tc{late})"] = (0.0, [(3e-9, VDD)])
+    return pins
+
+
+def test_trim_write_counts_from_the_code(tmp_path):
+    change_case(tmp_path, trim_pins(), after=(1e-6,))
+    # settled from the first edge after the write, 0.3 us on
+    assert modes.BENCHES["trim_write"](tmp_path, VDD)[0][1] == pytest.approx(0.3, abs=0.01)
+
+
+def test_trim_write_with_a_late_bit_fails(tmp_path):
+    change_case(tmp_path, trim_pins(late=5))
+    with pytest.raises(MeasureError):
+        modes.BENCHES["trim_write"](tmp_path, VDD)
+
+
+def test_change_before_settling_fails(tmp_path):
+    change_case(tmp_path, PASS_D, last=1.6e-6)
+    with pytest.raises(MeasureError, match="settled"):
+        modes.BENCHES["settle"](tmp_path, VDD)
+
+
+def test_too_few_periods_after_the_change_fail(tmp_path):
+    change_case(tmp_path, PASS_D, count=6)
+    with pytest.raises(MeasureError):
+        modes.BENCHES["settle"](tmp_path, VDD)
+
+
+def test_power_down_during_the_change_fails(tmp_path):
+    change_case(tmp_path, PASS_D, en=((0.2e-6, VDD), (6.5e-6, 0.0), (6.6e-6, VDD)))
+    with pytest.raises(MeasureError):
+        modes.BENCHES["settle"](tmp_path, VDD)
+
+
+def test_garbled_change_record_fails(tmp_path):
+    shutil.copy(CASES / "garbled.txt", tmp_path / "change.dat")
+    with pytest.raises(WaveformError):
+        modes.BENCHES["settle"](tmp_path, VDD)
+
+
+def test_missing_change_record_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        modes.BENCHES["trim_write"](tmp_path, VDD)
+
+
+def test_record_without_a_select_pin_fails(tmp_path):
+    change_case(tmp_path, {"v(sel1_s)": (0.0, [(0.0, VDD)])})
+    with pytest.raises(WaveformError):
+        modes.BENCHES["settle"](tmp_path, VDD)
 
 
 # ------------------------------------------------------------------------------
