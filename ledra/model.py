@@ -21,7 +21,7 @@ class Parameters:
     c: float              # timing capacitance with its wiring (F)
     r_on: float           # discharge switch on-resistance (ohm)
     t_loop0: float        # crossing to release at an infinite ramp slope (s)
-    t_loop1: float        # crossing to release, term in 1/sqrt(slope) (s sqrt(V/s))
+    t_loop1: float        # crossing to release, slope term at 1 V/us (s)
     q_inj: float          # charge the switch takes from its capacitor at release (C)
     v_ref: float = 0.5    # comparator threshold (V)
 
@@ -56,8 +56,14 @@ def channel_current(p, v_in, code=MID_CODE):
     return p.k_m * (follower_current(p, v_in) + dac_current(p, code))
 
 
+def ramp_slope(p, current):
+    """Slope of the timing capacitor's ramp (V/us)."""
+    return np.asarray(current, dtype=float) / p.c * 1e-6
+
+
 def loop_delay(p, slope):
-    """Threshold crossing to the release of the other capacitor (s)."""
+    """Threshold crossing to the release of the other capacitor (s), at a
+    ramp slope in V/us."""
     return p.t_loop0 + p.t_loop1 / np.sqrt(slope)
 
 
@@ -71,7 +77,7 @@ def half_period(p, current):
     if np.any(current <= 0):
         raise ValueError("the channel current must be positive")
     ramp = p.c * (p.v_ref - current * p.r_on) / current
-    return ramp + loop_delay(p, current / p.c) + injection_delay(p, current)
+    return ramp + loop_delay(p, ramp_slope(p, current)) + injection_delay(p, current)
 
 
 def frequency(p, v_in, code=MID_CODE):
@@ -100,17 +106,10 @@ def with_offset(p, v_os):
 # ------------------------------------------------------------------------------
 # Typical corner
 # ------------------------------------------------------------------------------
-# The model bench's block runs at tt (schematic blocks, extracted core), typed
-# in for work that has no simulator behind it, such as the counter testbench.
-TYPICAL = Parameters(
-    r1         = 29.9957e3,
-    v_os       = 0.0642e-3,
-    k_m        = 1.06254,
-    i_lsb      = 37.879e-9,
-    i_pedestal = 1.20573e-6,
-    c          = 10.3647e-12,
-    r_on       = 37.98,
-    t_loop0    = 4.4924e-9,
-    t_loop1    = 4.4631e-6,
-    q_inj      = 28.199e-15,
-)
+# TYPICAL lives in the generated ledra/typical.py, which imports Parameters
+# from here, so it is loaded on first use to keep either import order working.
+def __getattr__(name):
+    if name == "TYPICAL":
+        from ledra.typical import TYPICAL
+        return TYPICAL
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")

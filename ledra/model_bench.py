@@ -14,10 +14,12 @@ from ledra import model
 from ledra.match import ChannelRun, channel_session, select
 from ledra.measure import MeasureError, crossings
 from ledra.ngshared import SimulationError
+from ledra.trim import CHANNELS
 from ledra.waveform import WaveformError, read_wrdata
 
+BLOCKS = ("ledra_bias", "ledra_opamp", "ledra_vi", "ledra_mirror", "ledra_dac", "ledra_osc")
 INPUTS = (0.10, 0.1875, 0.275, 0.3625, 0.45)
-IDLE = (0.05, 0.50)
+IDLE = (0.05, 0.50, 0.475)
 CORE_CURRENTS = (3.3e-6, 7e-6, 11e-6, 16.5e-6)
 RAMP_LOW = 0.05
 HELD_LEVEL = 0.01
@@ -50,20 +52,21 @@ def loop_deck(header, cells, vdd):
     """Op-amp, follower with R1 and mirror, with the mirror outputs held by the
     bench and the first one swept over a ramp, for each channel's pair."""
     lines = _preamble("ledra model: V-I loop and mirror", header, cells)
-    for channel in "abc":
+    for index, channel in enumerate(CHANNELS):
         lines += [f"vvin_{channel} vin_{channel}_s 0 0.1", f"rvin_{channel} vin_{channel}_s vin_{channel} 1k",
-                  f"vp{channel} p{channel}_s 0 {vdd}", f"rp{channel} p{channel}_s pair_on_b{'abc'.index(channel)} 1k"]
+                  f"vp{channel} p{channel}_s 0 {vdd}", f"rp{channel} p{channel}_s pair_on_b{index} 1k"]
     lines += [
-        "xopamp vin_a vin_b vin_c vfb vg pair_on_b0 pair_on_b1 pair_on_b2 active_b vbp vdd 0 ledra_opamp",
+        "xopamp vin_a vin_b vin_c vin_d vfb vg pair_on_b0 pair_on_b1 pair_on_b2 pair_on_b3",
+        "+ active_b vbp vdd 0 ledra_opamp",
         "xvi vg vfb iin_f 0 ledra_vi",
         "vsense iin iin_f 0",
         "xmirror iin ich1 ich2 vbc vdd ledra_mirror",
         "vout1 ich1 0 dc 0.25 ac 1",
         f"vout2 ich2 0 {HELD_LEVEL}",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for channel in "abc":
+    for channel in CHANNELS:
         others = iter(IDLE)
-        for other in "abc":
+        for other in CHANNELS:
             lines.append(f"alter vp{other} dc={0 if other == channel else vdd}")
             if other != channel:
                 lines.append(f"alter vvin_{other} dc={next(others)}")
@@ -123,6 +126,34 @@ def core_deck(header, cells):
                   "destroy all"]
     lines += [".endc", ".end"]
     return lines
+
+
+def cell_sources(path):
+    """What each cell of signoff's netlist was made from, read from the comment
+    that opens it ("* ledra_osc, extracted by Magic"); no remark is a schematic."""
+    lines = Path(path).read_text().splitlines()
+    sources = {}
+    for line, following in zip(lines, lines[1:]):
+        heading = re.fullmatch(r"\*\s*(\w+)(?:,\s*(.+?))?\s*", line)
+        if heading and following.lower().startswith(".subckt"):
+            sources[heading.group(1)] = heading.group(2) or "schematic"
+    if not sources:
+        raise BlockError(f"{path}: no cell headings to tell schematics from extractions")
+    return sources
+
+
+def netlist_phrase(sources):
+    """The record's block netlists in a few words, such as "schematic blocks
+    with ledra_osc extracted by Magic"."""
+    missing = [block for block in BLOCKS if block not in sources]
+    if missing:
+        raise ValueError(f"no netlist recorded for {', '.join(missing)}")
+    others = [f"{block} {sources[block]}" for block in BLOCKS if sources[block] != "schematic"]
+    if not others:
+        return "schematic blocks"
+    if len(others) == len(BLOCKS):
+        return "blocks with " + ", ".join(others)
+    return "schematic blocks with " + ", ".join(others)
 
 
 def run_deck(folder, name, lines):
@@ -231,7 +262,8 @@ def core_figures(folder):
         points.append(core_point(wave, current, v_ref))
     points = np.array(points)
     capacitance = float(np.mean(points[:, 0]))
-    slope = np.array(CORE_CURRENTS) / capacitance
+    # ramp slopes in V/us
+    slope = np.array(CORE_CURRENTS) / capacitance * 1e-6
     basis = np.column_stack([np.ones_like(slope), 1 / np.sqrt(slope)])
     (t_loop0, t_loop1), *_ = np.linalg.lstsq(basis, points[:, 2], rcond=None)
     residual = points[:, 2] - basis @ np.array([t_loop0, t_loop1])
@@ -246,7 +278,7 @@ def core_figures(folder):
 
 class InputRun(ChannelRun):
     def set_input(self, level):
-        for channel, value in zip("abc", (level, *IDLE)):
+        for channel, value in zip(CHANNELS, (level, *IDLE)):
             self.session.command(f"alter vvin_{channel} dc={value}")
 
 
@@ -274,26 +306,30 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    sources = cell_sources(cells)
+    netlists = netlist_phrase(sources)
     run_deck(folder, "loop", loop_deck(header, cells, vdd))
     run_deck(folder, "dac", dac_deck(header, cells, vdd))
     run_deck(folder, "core", core_deck(header, cells))
 
     loop = loop_figures(folder)
-    offsets = {channel: loop_figures(folder, channel)["v_os"] for channel in "abc"}
+    offsets = {channel: loop_figures(folder, channel)["v_os"] for channel in CHANNELS}
     c_mirror = mirror_capacitance(folder)
     dac = dac_figures(folder, loop["v_iin"][0])
     core = core_figures(folder)
     # the timing capacitance holds the core's node and the mirror output
     core["c"] += c_mirror
     parameters = model.Parameters.from_dict({**loop, **dac, **core})
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters.as_dict(),
-              "v_os": offsets, "c_mirror": c_mirror, "inputs": list(INPUTS)}
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd,
+              "temp": float(os.environ["SIGNOFF_TEMP"]), "netlists": sources,
+              "parameters": parameters.as_dict(), "v_os": offsets, "c_mirror": c_mirror, "inputs": list(INPUTS)}
 
     measured = channel_frequencies()
     predicted = model.frequency(parameters, np.array(INPUTS))
     record["transistors_hz"] = measured.tolist()
     (folder / "model_parameters.json").write_text(json.dumps(record, indent=2) + "\n")
     print(f"# corner {os.environ.get('SIGNOFF_CORNER', '')}: model from block runs, channel A on transistors")
+    print(f"# netlists: {netlists}")
     for level, f_model, f_tran in zip(INPUTS, predicted, measured):
         print(f"# {level:.4f} V: model {f_model / 1e6:.5f} MHz, transistors {f_tran / 1e6:.5f} MHz, "
               f"difference {(f_model - f_tran) / measured[-1] * 100:+.3f} % FS")
@@ -312,11 +348,11 @@ def main():
     print(f"r_on_ohm = {parameters.r_on:.2f}")
     print("# t_loop1 is the slope term at 1 V/us")
     print(f"t_loop0_ns = {parameters.t_loop0 * 1e9:.4f}")
-    print(f"t_loop1_ns = {parameters.t_loop1 * 1e6:.4f}")
+    print(f"t_loop1_ns = {parameters.t_loop1 * 1e9:.4f}")
     print(f"q_inj_fc = {parameters.q_inj * 1e15:.3f}")
     currents = model.channel_current(parameters, np.array(INPUTS))
-    for current in currents:
-        print(f"t_loop_ns = {model.loop_delay(parameters, current / parameters.c) * 1e9:.4f}")
+    for slope in model.ramp_slope(parameters, currents):
+        print(f"t_loop_ns = {model.loop_delay(parameters, slope) * 1e9:.4f}")
     for current in currents:
         print(f"t_inj_ns = {model.injection_delay(parameters, current) * 1e9:.4f}")
     print(f"f_fs_mhz = {measured[-1] / 1e6:.6f}")

@@ -3,15 +3,18 @@
 # ==============================================================================
 
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ledra import model
 from ledra.measure import MeasureError
-from ledra.model_bench import (CORE_CURRENTS, RAMP_LOW, core_figures, core_point, dac_figures, error_pct,
-                               harmonic_ratio)
+from ledra.model_bench import (BLOCKS, CORE_CURRENTS, RAMP_LOW, BlockError, cell_sources, core_figures, core_point,
+                               dac_figures, error_pct, harmonic_ratio, netlist_phrase)
 from ledra.waveform import WaveformError, read_wrdata
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 # 10 uA at 0.3 V, a pedestal cancelled at code 32, no switch and no delay
 IDEAL = model.Parameters(r1=30e3, v_os=0.0, k_m=1.0, i_lsb=37.5e-9, i_pedestal=32 * 37.5e-9,
@@ -37,19 +40,40 @@ def test_each_term_moves_the_right_way():
     assert model.frequency(IDEAL, 0.30, 24) < base
 
 
+def test_ramp_slope_is_in_volts_per_microsecond():
+    assert model.ramp_slope(IDEAL, 10e-6) == pytest.approx(1.0)
+    assert model.ramp_slope(replace(IDEAL, c=5e-12), 2e-6) == pytest.approx(0.4)
+
+
 def test_loop_delay_follows_the_root_of_the_slope():
-    p = replace(IDEAL, t_loop0=2e-9, t_loop1=1e-6)
-    assert model.loop_delay(p, 1e6) == pytest.approx(3e-9)
-    assert model.loop_delay(p, 4e6) == pytest.approx(2.5e-9)
+    p = replace(IDEAL, t_loop0=2e-9, t_loop1=4e-9)
+    assert model.loop_delay(p, 1.0) == pytest.approx(6e-9)
+    assert model.loop_delay(p, 4.0) == pytest.approx(4e-9)
+    assert model.loop_delay(p, 0.25) == pytest.approx(10e-9)
+
+
+def test_frequency_matches_the_form_in_volts_per_second():
+    # the same channel written with the slope in V/s, where the slope term
+    # is t_loop1 at 1 V/s, a thousand times the term at 1 V/us
+    def half_period_per_second(p, current):
+        ramp = p.c * (p.v_ref - current * p.r_on) / current
+        loop = p.t_loop0 + p.t_loop1 * 1e3 / np.sqrt(current / p.c)
+        return ramp + loop + p.q_inj / current
+
+    inputs = np.array([0.10, 0.2, 0.3, 0.45])
+    for code in (0, 32, 63):
+        current = model.channel_current(model.TYPICAL, inputs, code)
+        expected = 1.0 / (2.0 * half_period_per_second(model.TYPICAL, current))
+        assert model.frequency(model.TYPICAL, inputs, code) == pytest.approx(expected, rel=1e-12)
 
 
 def test_injected_charge_costs_time_in_one_over_the_current():
     p = replace(IDEAL, q_inj=20e-15)
     assert model.injection_delay(p, 2e-6) == pytest.approx(10e-9)
     assert model.injection_delay(p, 4e-6) == pytest.approx(5e-9)
-    # 1 uA on 10 pF ramps at 1e5 V/s, a loop term of 3.16 ns
-    both = replace(p, t_loop1=1e-6)
-    assert model.half_period(both, 1e-6) == pytest.approx(5e-6 + 20e-9 + 1e-6 / np.sqrt(1e5))
+    # 1 uA on 10 pF ramps at 0.1 V/us, a loop term of 3.16 ns
+    both = replace(p, t_loop1=1e-9)
+    assert model.half_period(both, 1e-6) == pytest.approx(5e-6 + 20e-9 + 3.1623e-9, abs=1e-13)
 
 
 def test_ideal_channel_has_no_inl_and_delay_bows_it():
@@ -154,9 +178,9 @@ def test_core_point_needs_the_switch_gates(tmp_path):
 
 
 def test_core_figures_split_the_loop_delay_from_the_charge(tmp_path):
-    t_loop0, t_loop1, q_inj, capacitance = 4.5e-9, 4.5e-6, 28e-15, 10.27e-12
+    t_loop0, t_loop1, q_inj, capacitance = 4.5e-9, 4.5e-9, 28e-15, 10.27e-12
     for index, current in enumerate(CORE_CURRENTS):
-        loop = t_loop0 + t_loop1 / np.sqrt(current / capacitance)
+        loop = t_loop0 + t_loop1 / np.sqrt(current / capacitance * 1e-6)
         Ramps(current, capacitance, 38.0, loop, q_inj, step=1e-9, periods=4.2).write(tmp_path / f"core_{index}.txt")
     figures = core_figures(tmp_path)
     assert figures["c"] == pytest.approx(capacitance, rel=1e-4)
@@ -210,3 +234,32 @@ def test_garbled_loop_file_fails(tmp_path):
     (tmp_path / "loop_a0.txt").write_text("v-sweep v(vfb)\n0.05 abc\n")
     with pytest.raises(WaveformError):
         read_wrdata(tmp_path / "loop_a0.txt")
+
+
+# ------------------------------------------------------------------------------
+# Netlists of a run
+# ------------------------------------------------------------------------------
+
+def test_cell_sources_tell_the_extracted_core_from_schematics():
+    sources = cell_sources(CASES / "model_cells.spice")
+    assert sources["ledra_osc"] == "extracted by Magic"
+    assert all(sources[block] == "schematic" for block in BLOCKS if block != "ledra_osc")
+    assert netlist_phrase(sources) == "schematic blocks with ledra_osc extracted by Magic"
+
+
+def test_netlist_phrase_of_other_mixes():
+    schematic = {block: "schematic" for block in BLOCKS}
+    assert netlist_phrase(schematic) == "schematic blocks"
+    drawn = {**schematic, "ledra_dac": "extracted by Magic", "ledra_osc": "extracted by Magic"}
+    assert netlist_phrase(drawn) == "schematic blocks with ledra_dac extracted by Magic, ledra_osc extracted by Magic"
+    with pytest.raises(ValueError, match="ledra_mirror"):
+        netlist_phrase({block: source for block, source in schematic.items() if block != "ledra_mirror"})
+
+
+def test_cell_sources_need_headings(tmp_path):
+    bare = tmp_path / "cells.spice"
+    bare.write_text(".subckt ledra_osc a b\n.ends\n")
+    with pytest.raises(BlockError):
+        cell_sources(bare)
+    with pytest.raises(OSError):
+        cell_sources(tmp_path / "missing.spice")

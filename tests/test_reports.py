@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import datasheet_plots  # noqa: E402
 import model_report  # noqa: E402
 from ledra import model  # noqa: E402
+from ledra.model_bench import BLOCKS  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -32,25 +33,27 @@ def test_supply_values_refuse_missing_rows_and_temperatures(tmp_path):
         datasheet_plots.supply_values(empty)
 
 
-def record(folder, corner, parameters, offsets=(0.0, 0.0, 0.0)):
+def record(folder, corner, parameters, offsets=(0.0, 0.0, 0.0, 0.0)):
     path = folder / corner / "spec" / "model" / corner
     path.mkdir(parents=True)
     inputs = [0.10, 0.1875, 0.275, 0.3625, 0.45]
     measured = [float(model.frequency(parameters, v)) * 1.001 for v in inputs]
     path.joinpath("model_parameters.json").write_text(json.dumps({
-        "parameters": parameters.as_dict(), "v_os": dict(zip("abc", offsets)),
+        "parameters": parameters.as_dict(), "v_os": dict(zip("abcd", offsets)),
+        "corner": corner, "vdd": 1.8, "temp": 27.0,
+        "netlists": {**{block: "schematic" for block in BLOCKS}, "ledra_osc": "extracted by Magic"},
         "inputs": inputs, "transistors_hz": measured}))
 
 
 def test_model_records_from_known_parameters(tmp_path):
-    record(tmp_path, "tt", model.TYPICAL, (0.0, 2e-3, -1e-3))
+    record(tmp_path, "tt", model.TYPICAL, (0.0, 2e-3, -1e-3, 1e-3))
     result = model_report.figures(model_report.load(tmp_path, "tt"))
     # transistors 0.1 % above the model everywhere
     assert result["error_pct"] == pytest.approx(0.1, rel=0.02)
     assert result["monotonic"]
     assert 0.24 < result["lsb_min"] <= result["lsb_max"] < 0.27
     assert result["untrimmed_pct"] > result["trimmed_pct"]
-    assert result["codes"]["b"] > result["codes"]["a"] > result["codes"]["c"]
+    assert result["codes"]["b"] > result["codes"]["d"] > result["codes"]["a"] > result["codes"]["c"]
 
 
 def test_model_records_refuse_a_missing_or_garbled_run(tmp_path):
@@ -58,6 +61,13 @@ def test_model_records_refuse_a_missing_or_garbled_run(tmp_path):
         model_report.load(tmp_path, "tt")
     path = tmp_path / "tt" / "spec" / "model" / "tt"
     path.mkdir(parents=True)
-    path.joinpath("model_parameters.json").write_text('{"parameters": {}}')
+    path.joinpath("model_parameters.json").write_text(
+        '{"corner": "tt", "vdd": 1.8, "temp": 27, "netlists": {}, "parameters": {}}')
     with pytest.raises(ValueError, match="v_os"):
+        model_report.load(tmp_path, "tt")
+
+
+def test_model_records_refuse_three_channels(tmp_path):
+    record(tmp_path, "tt", model.TYPICAL, (0.0, 2e-3, -1e-3))
+    with pytest.raises(ValueError, match="channel d"):
         model_report.load(tmp_path, "tt")
