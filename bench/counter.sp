@@ -22,7 +22,12 @@ Ledra counter: first code of the kit-cell counter against a free-running fout
 .param   step  = 0.25n
 .csparam step  = {step}
 
-.option klu method=gear
+* Device bypass skips the evaluation of a cell whose terminals have not moved,
+* which is most of the counter between clock edges. It cut the CPU time by
+* some 30 % and left the code and the valid strobe unchanged at every corner
+* (Ledra integration step). The whole channel does not use it, since there it
+* moved full scale by 1.2 %.
+.option klu method=gear bypass=1
 
 * ------------------------------------------------------------------------------
 * Device under test
@@ -31,7 +36,9 @@ xdut en sel0 sel1
 + trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
 + trim_c0 trim_c1 trim_c2 trim_c3 trim_c4 trim_c5
-+ active active_b pair_on0 pair_on1 pair_on2 pair_on_b0 pair_on_b1 pair_on_b2
++ trim_d0 trim_d1 trim_d2 trim_d3 trim_d4 trim_d5
++ active active_b pair_on0 pair_on1 pair_on2 pair_on3
++ pair_on_b0 pair_on_b1 pair_on_b2 pair_on_b3
 + dac0 dac1 dac2 dac3 dac4 dac5 dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 dac_b5
 + clk rst_n run gate0 gate1 fout
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
@@ -65,6 +72,12 @@ rtc2    0      trim_c2 1k
 rtc3    0      trim_c3 1k
 rtc4    0      trim_c4 1k
 rtc5    vbench trim_c5 1k
+rtd0    0      trim_d0 1k
+rtd1    0      trim_d1 1k
+rtd2    0      trim_d2 1k
+rtd3    0      trim_d3 1k
+rtd4    0      trim_d4 1k
+rtd5    vbench trim_d5 1k
 
 * ------------------------------------------------------------------------------
 * Clock, reset, run and gate
@@ -97,9 +110,11 @@ cl_active_b active_b   0 10f
 cl_pair0    pair_on0   0 10f
 cl_pair1    pair_on1   0 10f
 cl_pair2    pair_on2   0 10f
+cl_pair3    pair_on3   0 10f
 cl_pair_b0  pair_on_b0 0 10f
 cl_pair_b1  pair_on_b1 0 10f
 cl_pair_b2  pair_on_b2 0 10f
+cl_pair_b3  pair_on_b3 0 10f
 cl_dac0     dac0       0 10f
 cl_dac1     dac1       0 10f
 cl_dac2     dac2       0 10f

@@ -11,6 +11,7 @@
 .param code_a = 32
 .param code_b = 32
 .param code_c = 32
+.param code_d = 32
 .param t_en   = 0.2u
 .param run0   = 1
 
@@ -20,19 +21,25 @@
 vvin_a vin_a_s 0 0.45
 vvin_b vin_b_s 0 0.20
 vvin_c vin_c_s 0 0.35
+vvin_d vin_d_s 0 0.10
 vsel0  sel0_s  0 0
 vsel1  sel1_s  0 0
 
 * ------------------------------------------------------------------------------
 * Windows, in periods of the corner's own frequency
 * ------------------------------------------------------------------------------
-* The probe must hold three rising edges at the slowest corner. The first
-* gate closes 16 periods after the first edge.
+* The run holds the start-up, one gate and the clock-off period, and no
+* more: it halts at the valid strobe that ends the first gate, samples the
+* code 25 ns later, stops the clock and halts again at the end of the first
+* whole period without it. One period is enough for the 0.25 % of the row:
+* four periods with the clock and three without it differed by 0.002 %. The probe
+* must hold three rising edges at the slowest corner. The gate closes 16
+* periods after the first edge and valid follows four to five clocks later.
 .csparam t_probe      = 3.5u
-.csparam gate_periods = 17.5
 .csparam f_count      = 20e6
-.csparam stop_settle  = 1
-.csparam stop_count   = 3
+.csparam sample_delay = 25n
+.csparam stop_count   = 1
+.csparam look_limit   = 40
 
 * The default truncation-error tolerance is kept, since the supply current
 * and the clock pull do not move with it, and both frequencies of the clock
@@ -57,14 +64,25 @@ meas tran t_second when v(fout)=$&vh rise=2
 meas tran t_third  when v(fout)=$&vh rise=3
 let period = t_third - t_second
 
-* first code
-let t_gate = t_first_edge + gate_periods*period
+* first code, halted at its valid strobe or two periods after the gate
+let t_gate = t_first_edge + 16*period
 delete all
 save i(vsupply) v(fout) v(vdd) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
 stop when time > $&t_gate
 resume
+let t_cap = t_gate + 2*period
+delete all
+save i(vsupply) v(fout) v(vdd) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
+stop when v(valid) > $&vh
+stop when time > $&t_cap
+resume
+let t_read = time[length(time) - 1] + sample_delay + 5n
+delete all
+save i(vsupply) v(fout) v(vdd) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
+stop when time > $&t_read
+resume
 meas tran t_valid when v(valid)=$&vh rise=1
-let t_sample = t_valid + 25n
+let t_sample = t_valid + sample_delay
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
@@ -99,17 +117,26 @@ let f_on = 4/(t_close - t_late)
 meas tran i_mean avg i(vsupply) from=$&t_late to=$&t_close
 let idd = -i_mean*1e6
 
-* clock stopped
+* clock stopped, to the last clock-off edge
 alter vclk_gate dc=0
 let t_stop = time[length(time) - 1]
-let t_end = t_stop + (stop_settle + stop_count + 0.5)*period
-delete all
-save i(vsupply) v(fout) v(vdd) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
-stop when time > $&t_end
-resume
-meas tran t_first when v(fout)=$&vh rise=$&stop_settle td=$&t_stop
-let stop_rise = stop_settle + stop_count
-meas tran t_last  when v(fout)=$&vh rise=$&stop_rise td=$&t_stop
+let stop_rise = 1 + stop_count
+let t_last = 0
+let looks = 0
+let t_look = t_stop + (stop_count + 0.1)*period
+while t_last = 0
+  let looks = looks + 1
+  if looks > look_limit
+    break
+  end
+  delete all
+  save i(vsupply) v(fout) v(vdd) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19)
+  stop when time > $&t_look
+  resume
+  meas tran t_last when v(fout)=$&vh rise=$&stop_rise td=$&t_stop
+  let t_look = t_look + period/8
+end
+meas tran t_first when v(fout)=$&vh rise=1 td=$&t_stop
 let f_off = stop_count/(t_last - t_first)
 let clock_pull = abs(f_on - f_off)/f_off*100
 let valid_periods = (t_valid - t_first_edge)/period
