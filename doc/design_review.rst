@@ -10,9 +10,9 @@ the older entries name as "stage 2" or "stage 3" have since been built.
 1. Findings
 ===========
 
-The findings R1 to R7, S3-1, S3-2, S3-3, S3-10, S3-14, S3-15, S4-1 to S4-5
-and S4-8 to S4-10 are serious, S4-6, S4-7, S4-11 and S4-12 moderate, and the
-others minor.
+The findings R1 to R7, S3-1, S3-2, S3-3, S3-10, S3-14, S3-15, S4-1 to S4-5,
+S4-8 to S4-10, S5-1, S5-5, S5-7 and S5-8 are serious, S4-6, S4-7, S4-11,
+S4-12, S5-2 to S5-4, S5-6 and S5-9 to S5-11 moderate, and the others minor.
 
 .. list-table::
    :header-rows: 1
@@ -84,15 +84,15 @@ others minor.
    * - R9
      - A B to C change passes through sel = 3 and powered the channel down.
      - minor
-     - Code 3 selects channel C with trim_c, and en alone powers the channel
-       down (the first fix, a 20 ns filter on code 3, was removed under
-       S3-1).
-     - mode-change runs of make crossings (B to C with the bits 5 ns apart,
-       code 3 held for 1 us).
+     - en alone powers the channel down (the first fix, a 20 ns filter on
+       code 3, was removed under S3-1). Code 3 selected channel C until
+       channel D took it, and every code now selects a channel (S5-11).
+     - select_settle row in CI; make mode-changes (Ledra mode changes).
    * - R10
      - Tester trim: a gate that spans a code write mixes two periods.
      - minor
-     - The tester back end discards the first code after each write.
+     - The tester back end discards the first code after each write, and
+       since S5-11 the first two.
      - tests/test_trim.py runs the counter RTL in Icarus with a 16 LSB step
        in mid-gate: the spanning code reads about 8 LSB off, and the tester
        back end returns the next code, within one count of the new one.
@@ -356,6 +356,98 @@ others minor.
      - moderate
      - make and .ci/run put .venv/bin first on PATH for every signoff run.
      - the CI run on a clean clone with Debian's python3 first on PATH.
+   * - S5-1
+     - A tester trims once at 27 C and 1.8 V, while the LSB against full
+       scale moves by 3.7 % over the corners and each pair's offset drifts
+       on its own. No row read the spread with the codes held.
+     - serious
+     - The match bench holds the codes that it found at tt, 27 C and 1.8 V,
+       and reads the spread again at -40 and 105 C, each at 1.62 and 1.98 V,
+       on the same sample, one transient a condition with sel switched
+       inside it. Process stays tt.
+     - match_held row in CI, 8 samples.
+   * - S5-2
+     - Full scale under mismatch: over 32 samples at tt, 3 read outside 1.47
+       to 1.53 MHz from a gain error common to every channel.
+     - moderate
+     - Channel A's full scale of each sample is printed from the match
+       bench's own runs, and the datasheet gives the spread beside the
+       nominal figure.
+     - fs_mismatch stretch row in CI (pending while a sample is outside);
+       make match-long.
+   * - S5-3
+     - The typical model parameters were typed in and stale, and the ramp
+       slope was in V/us in the datasheet and V/s in the model.
+     - moderate
+     - ledra/typical.py is written by scripts/typical_model.py from the
+       model bench's tt run record. The model takes the slope in V/us, and
+       t_loop1 is the delay term at 1 V/us.
+     - tests/test_typical.py regenerates the module from the stored record
+       and compares; tests/test_model.py checks the slope unit.
+   * - S5-4
+     - The untrimmed spread of 0.4 % would need about 20 times the pair area
+       and a load in strong inversion, which the fs corner's headroom does
+       not allow.
+     - moderate
+     - None. The row stays printed and pending, and the trim is the design's
+       answer.
+     - match_untrimmed stretch row in CI.
+   * - S5-5
+     - CI took 43 to 51 minutes and 167 to 211 core-minutes with three
+       channels, and channel D adds about a third to every per-channel
+       bench.
+     - serious
+     - Windows cut by tests on the same records, edge-halted trim trials,
+       one transient a sample for the trim, device bypass on the counter
+       alone, and the whole-channel counter run cut to its rows.
+     - Ledra integration step, sections 8 and 9; Ledra match testbench,
+       trial runs; the
+       run time of section 4 of the README.
+   * - S5-6
+     - The DAC's gate line comes from a diode of w = 0.5, l = 5 with m = 32,
+       one mismatch draw, which tracks the l = 20 units poorly over corners.
+     - moderate
+     - Open: the diode moves into ledra_dac, built of the units' own size,
+       when ledra_dac is drawn.
+     - make crossings (crossing_dac_lsb_share, pending).
+   * - S5-7
+     - The whole channel with the kit-cell counter cannot meet a 15-minute
+       cap per simulation.
+     - serious
+     - It is the one run allowed up to 30 minutes. Its window now ends at the
+       first code's valid strobe and one clock-off period.
+     - the current bench's CPU time in the closing record of each CI run.
+   * - S5-8
+     - The run-time estimate left out the rows that stages 4 and 5 add.
+     - serious
+     - The held reads share one transient a condition with sel switched
+       inside it, and every added row was measured before CI.
+     - the per-bench CPU table of the CI run.
+   * - S5-9
+     - Project rows in the locked copy would fail the lock check.
+     - moderate
+     - match_held, fs_mismatch and select_settle are in signoff/ledra.toml.
+     - signoff's lock check in CI.
+   * - S5-10
+     - With C at 0.35 V in channel D's case, a decode that gives code 3 to
+       C read 1.41 MHz at ff_hot, inside the full-scale range.
+     - moderate
+     - C sits at 0.10 V in channel D's transfer case, and each case runs to
+       its own edges. The planted fault keeps the three-channel line that
+       gave code 3 to C, so code 3 selects C as well as D. A decode that
+       never selects D cannot be built, since the netlist writer refuses a
+       port tied to a constant.
+     - fault decode_sel3_as_c, caught by full_scale_range at every corner.
+   * - S5-11
+     - sel from B at 0.45 V to C at 0.10 V just before a spanning gate
+       closes leaves the next gate 0.62 % high, and one discarded code does
+       not cover the five periods of select_settle.
+     - moderate
+     - The tester back end discards the first two codes after every write of
+       sel or of a trim code, or the tester pulses run at least five periods
+       after it.
+     - tests/test_trim.py runs the counter RTL with a change four clocks
+       before a gate closes; select_settle row in CI.
 
 2. Crossing runs
 ================

@@ -563,3 +563,81 @@ sources around it; they were not kept in the project.
    in the records.
    Run: signoff sim signoff/ledra.toml model --corner tt without and with
    the initial condition.
+
+10. Channel D and the run-time budget
+=====================================
+
+10.1 Decode fault that cannot be built
+   Symptom: the first patch of the planted decode fault, which gave sel
+   code 3 to channel C alone, stopped the fault's build with "port
+   pair_on3 is tied to constant 0".
+   Cause: a decode that never selects D leaves pair_on[3] a constant, and
+   scripts/ctrl_spice.py refuses a port tied to a constant, since no cell
+   would drive it. signoff counts a failed build as no catch.
+   Fix: the fault keeps the three-channel line that gave code 3 to C and
+   adds D's, so code 3 selects C and D together. Both pairs then share the
+   tail and the loop follows the lower input, and channel D's transfer case
+   reads 0.43 to 0.73 MHz at the four corners, below the 1.0 MHz of
+   full_scale_range.
+   Run: signoff sim signoff/ledra.toml transfer at the four corners on a
+   patched copy with its control netlist rebuilt.
+
+10.2 Device bypass on the whole channel
+   Symptom: with bypass=1 the current deck read full scale 1.47489 MHz
+   against 1.49266 MHz and a clock pull of 0.038 % against 0.002 %, and the
+   transfer deck spread its channels by 0.035 %.
+   Cause: bypass skips a device whose terminal voltages moved less than the
+   tolerances, and the mirror and comparators move slowly along each ramp,
+   so their currents lag. The kit-cell counter alone, whose devices sit
+   still between clock edges, gave the same codes and edges with it.
+   Fix: only bench/counter.sp uses bypass=1.
+   Run: signoff sim of copies of the current, transfer and counter decks at
+   tt, and of the counter at ss_cold, ss_hot and ff_hot (Ledra integration
+   step, section 9).
+
+10.3 Search trial read on the period that starts at the change
+   Symptom: a copy of the match bench that changed the code at a rising
+   edge of fout and measured the period starting there read 0.31 % off
+   (0.26 LSB) after a step from code 32 to 16, and took code 24 for channel
+   D of sample 3 where the earlier method took 23.
+   Cause: the mirror input settles within the first half period after a
+   code, input or select change, which lies inside that period.
+   Fix: the measured period starts on the next edge, half a period after
+   the change, where every later half period lay within 0.005 %. A trial
+   costs one and a half periods.
+   Run: the match bench on sample 1 and on the eight CI samples (Ledra
+   match testbench, trial runs).
+
+10.4 Comparison run that simulated other code
+   Symptom: a first run of the earlier match method over eight samples gave
+   figures that were neither the earlier nor the later method's.
+   Cause: signoff starts the command with python3 -m from the project's
+   root, and python3 -m puts the working folder ahead of PYTHONPATH, so the
+   copied earlier code was loaded only for the first sample and the
+   project's own code for the rest.
+   Fix: the comparison ran its copy with PYTHONSAFEPATH=1, and the mixed
+   run was discarded.
+   Run: the old-method runs of Ledra match testbench, trial runs.
+
+10.5 Input edges inside a step after a PWL change
+   Symptom: in the select deck a sel edge that was added to a PWL source
+   while the run was halted landed inside a 2 ns step, not on its own
+   breakpoint.
+   Cause: ngspice 45 sets no breakpoints for the corners of a PWL source
+   that alter changes during a run.
+   Fix: the mode-change decks give each pin that changes a spare corner
+   before the change, so the edge lands on the step. The transfer and inl
+   decks still alter their sources without one between cases. There an
+   input edge spread over a 2 ns step moves no figure, since each case
+   skips its first periods.
+   Run: the waveforms of the select deck at tt.
+
+10.6 Transfer case searched with a measure that fails
+   Symptom: the transfer bench under the decode fault gave no figures:
+   "the measure t_third found nothing, and other figures rest on it".
+   Cause: each case looks chunk by chunk for its third edge, and the meas
+   that finds it fails until the edge is there. signoff voids a run whose
+   failed measure is used later unless the bench lists it.
+   Fix: the transfer bench lists t_third in may_fail, and the current bench
+   t_last, which its clock-off window looks for the same way.
+   Run: signoff sim signoff/ledra.toml transfer on the patched copy.

@@ -193,3 +193,79 @@ had passed the halving test at 6.5 MHz, so the step of the counter depends
 on the fout rate as well as the corner, and 0.25 ns is taken at every rate.
 A run of ss_hot at 0.33317 MHz and 0.5 ns was stopped unfinished to free
 the machine, and gave no figure.
+
+8. Measurement windows
+======================
+
+The frequency testbenches run a fixed number of oscillator periods after
+each change, skip the first ones and average the rest. The windows were cut
+for the run-time budget, and each cut was judged as a step is: a figure
+must not move by more than a tenth of its limit. Each comparison below
+recomputes the figures from the records of one run at the longer window,
+so the two settings see the same waveform. The records are runs of
+``signoff sim signoff/ledra.toml BENCH`` on the schematic blocks with the
+extracted ledra_osc, at 2 ns and trtol=1 as committed.
+
+=====================  ==================  ==================  ================================  ===============================
+Testbench              Before (skip, avg)  After (skip, avg)   Largest change                    Runs
+=====================  ==================  ==================  ================================  ===============================
+transfer               3, 4                2, 2                0.0045 % of full scale; idle      tt, ss_hot, ff_hot
+                                                               shift 0.0074 %
+supply                 3, 4                2, 2                0.0021 % FS                       tt at -40, 27 and 105 C
+inl                    2, 3                2 then 1, 2         0.0031 % FS                       tt, four channels
+=====================  ==================  ==================  ================================  ===============================
+
+In the transfer records the first whole period after a change of case read
+up to 0.35 % off (case C at ff_hot) and every later period lay within 0.01 %
+of the last, so two periods are skipped. In the inl records the first whole
+period after a level change already lay within 0.02 %, so the later levels
+skip one, while the first level, which holds the start-up from en, skips
+two. The supply runs start from en and skip two periods, which holds the
+start-up (1.85 periods at the slowest corner, start-up row). The tenths of
+the limits are 0.003 MHz for full scale, 0.02 % for the idle-input shift,
+0.05 % for the supply shift and 0.05 % for the stretch INL. The windows of
+each deck were cut to match: transfer to 6.3 periods for the first case and
+5.3 for the others, supply to 6.0 periods from en, and inl to 5.4 periods
+for the first level and 4.4 scaled periods for the others. In the inl runs
+of ``make datasheet-plots`` at the four corners the first edge after en came
+0.54 to 0.57 periods after en at 0.10 V, and every later level held four or
+five edges, the four that it needs. A case of the
+transfer deck now runs to its own third edge before its window is set, so a
+case that runs far slower than the others still gets its periods.
+
+9. Device bypass and tolerance on kit cells
+===========================================
+
+Two settings were tried to cut the time of the kit-cell decks. The table
+below gives each run, made with ``signoff sim`` on copies of the decks with
+only the option changed, at 0.25 ns. The counter runs had fout near 6.5 MHz
+and expect 49.23 counts. CPU times are user time with five to nine
+simulations sharing eight cores.
+
+==============================  ===================  ===============  =================================  ========  =========
+Deck and setting                Corner               Code (expected)  Other figures                      CPU (s)   Result
+==============================  ===================  ===============  =================================  ========  =========
+counter, default                tt                   49 (49.23)       valid 16.827 periods               444, 468  reference
+counter, bypass=1               tt                   49 (49.23)       valid 16.827 periods               327       same
+counter, bypass=1               ss_cold              49 (49.23)       valid 16.802 periods               318       same
+counter, bypass=1               ss_hot               49 (49.23)       valid 16.814 periods               296       same
+counter, bypass=1               ff_hot               49 (49.23)       valid 16.830 periods               315       same
+counter, trtol=1, 1 and 0.5 ns  tt, ss_cold, ff_hot  none                                                over 510  stopped
+current, default                tt                   214 (213.41)     f 1.49266 MHz, pull 0.0020 %       1967      reference
+current, bypass=1               tt                   216 (215.84)     f 1.47489 MHz, pull 0.0385 %       1482      rejected
+transfer, default               tt                                    full scale 1.49277 to 1.49288 MHz  63        reference
+transfer, bypass=1              tt                                    full scale 1.49200 to 1.49252 MHz  46        rejected
+==============================  ===================  ===============  =================================  ========  =========
+
+Device bypass skips the evaluation of a device whose terminal voltages have
+not moved beyond the tolerances. On the counter alone it gave the same code,
+the same gate edges to five digits and the same valid strobe at every
+corner, for some 30 % less CPU time, so bench/counter.sp uses it. On the
+whole channel it moved full scale by 1.2 % and the clock pull to 0.04 %,
+more than a tenth of its limit, so the current deck and the analog decks do
+not use it. A tighter truncation-error tolerance with longer steps (trtol=1
+at 0.5 and 1 ns) ran longer than the committed 0.25 ns at the default
+tolerance, and the runs were stopped after 8.5 CPU minutes without a figure.
+Without bypass the counter gave 16.80 to 16.83 periods to valid at the four
+corners (section 5). Both current runs used the deck with three clock-off
+periods, before that window was cut to one.

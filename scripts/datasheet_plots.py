@@ -44,7 +44,7 @@ def run_folder(root, bench, corner):
 def inl(root, picture):
     figure, axis = plt.subplots(figsize=(4.8, 3.3), dpi=100)
     print("corner   channel  INL (% FS)")
-    for corner, style in zip(CORNERS, ("o-", "s--", "^:", "d-.")):
+    for corner, marker, color in zip(CORNERS, "os^d", ("C0", "C1", "C2", "C3")):
         curves = staircase(run_folder(root, "inl", corner), VDD[corner])
         for channel in "abcd":
             inputs, freqs = curves[channel]
@@ -52,9 +52,12 @@ def inl(root, picture):
             error = (freqs - line) / freqs[-1] * 100
             print(f"{corner:8s} {channel:7s}  {np.max(np.abs(error)):.3f}")
             if channel == "a":
-                axis.plot(inputs, error, style, markersize=3, linewidth=1, label=corner)
+                axis.plot(inputs, error, marker + "-", color=color, markersize=3, linewidth=1, label=f"{corner}, A")
+            elif channel == "d":
+                axis.plot(inputs, error, marker + ":", color=color, markersize=3, linewidth=1, mfc="none",
+                          label=f"{corner}, D")
     finish(figure, axis, "Input (V)", "Deviation from endpoint line (% FS)",
-           "INL, channel A, code 32, extracted core", picture)
+           "INL, channels A and D, code 32, extracted core", picture)
 
 
 # ------------------------------------------------------------------------------
@@ -64,10 +67,11 @@ def inl(root, picture):
 def startup(root, picture):
     folder = run_folder(root, "startup", "tt")
     figure, axis = plt.subplots(figsize=(4.8, 3.3), dpi=100)
-    for case, label in (("low", "0.10 V"), ("full", "0.45 V")):
+    for case, label in (("low", "A, 0.10 V, from en"), ("full", "A, 0.45 V, from en"),
+                        ("preset", "D, 0.45 V, capacitors at 1 V")):
         wave = read_wrdata(folder / f"startup_{case}.dat")
         edges = fout_edges(wave, VDD["tt"])
-        start = enable_time(wave, VDD["tt"])
+        start = wave.scale[0] if case == "preset" else enable_time(wave, VDD["tt"])
         edges = edges[edges > start]
         if len(edges) < 3:
             raise MeasureError(f"startup {case}: {len(edges)} periods after enable")
@@ -77,7 +81,7 @@ def startup(root, picture):
                   label=label)
         print(f"{label}: first period {periods[0] * 1e9:.1f} ns, final {final * 1e9:.1f} ns")
     axis.axhspan(-1, 1, color="0.9", label="within 1 %")
-    finish(figure, axis, "Period after enable", "Period against the final one (%)",
+    finish(figure, axis, "Period after the start", "Period against the final one (%)",
            "Start-up from enable at tt, extracted core", picture)
 
 
