@@ -302,7 +302,7 @@ S4-12, S5-2 to S5-4, S5-6 and S5-9 to S5-11 moderate, and the others minor.
      - The datasheet says what each pending item blocks, gives each flow
        figure with its run, describes the counter as the runs show it, and
        includes signoff/pending itself.
-     - Ledra datasheet, sections 3, 6 and 9.
+     - Ledra datasheet, sections 3, 8 and 11.
    * - S4-6
      - One name for two delays: the model's t_d (20.1 ns at 0.10 V, tt)
        against loop_delay, crossing to latch (16.1 ns worst).

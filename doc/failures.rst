@@ -639,5 +639,7 @@ sources around it; they were not kept in the project.
    that finds it fails until the edge is there. signoff voids a run whose
    failed measure is used later unless the bench lists it.
    Fix: the transfer bench lists t_third in may_fail, and the current bench
-   t_last, which its clock-off window looks for the same way.
+   t_last, which its clock-off window looks for the same way. The current
+   bench of bench/system.toml, which make system-corners runs, first lacked
+   the entry, and its runs were stopped and started again with it.
    Run: signoff sim signoff/ledra.toml transfer on the patched copy.
