@@ -401,8 +401,7 @@ S4-12, S5-2 to S5-4, S5-6 and S5-9 to S5-11 moderate, and the others minor.
        one transient a sample for the trim, device bypass on the counter
        alone, and the whole-channel counter run cut to its rows.
      - Ledra integration step, sections 8 and 9; Ledra match testbench,
-       trial runs; the
-       run time of section 4 of the README.
+       trial runs; the run-time table of the README, section 3.
    * - S5-6
      - The DAC's gate line comes from a diode of w = 0.5, l = 5 with m = 32,
        one mismatch draw, which tracks the l = 20 units poorly over corners.
@@ -416,13 +415,14 @@ S4-12, S5-2 to S5-4, S5-6 and S5-9 to S5-11 moderate, and the others minor.
      - serious
      - It is the one run allowed up to 30 minutes. Its window now ends at the
        first code's valid strobe and one clock-off period.
-     - the current bench's CPU time in the closing record of each CI run.
+     - the current bench's CPU time in the run-time table of the README,
+       section 3.
    * - S5-8
      - The run-time estimate left out the rows that stages 4 and 5 add.
      - serious
      - The held reads share one transient a condition with sel switched
        inside it, and every added row was measured before CI.
-     - the per-bench CPU table of the CI run.
+     - the per-bench CPU table of the README, section 3.
    * - S5-9
      - Project rows in the locked copy would fail the lock check.
      - moderate

@@ -46,7 +46,7 @@ A period that starts at the change itself would cost one period, but it
 holds the loop's settling. The first half period after a step from code 32 to
 16 at 0.10 V was 0.31 % short, which is 0.26 LSB, and the error grows with
 the step. After every kind of change the next half period had settled, as the
-table below shows. The figures come from a run by hand of sample 1 at tt,
+table below shows. The figures come from a separate run of sample 1 at tt,
 27 °C and 1.8 V, on the schematic blocks with the extracted ledra_osc, which
 logged every edge after each change. Each half period is compared with the
 last half period of the same kind, in percent of the period.

@@ -97,9 +97,11 @@ The first row gives full scale at the nominal point, with no mismatch, and
 the third gives it under mismatch. Channel A's full scale spreads from
 1.472 to 1.556 MHz over the eight CI samples (fs_mismatch, a stretch row),
 and from 1.427 to 1.587 MHz over the 32 samples of `make match-long`,
-because the offset trim leaves a gain error common to the four channels. The oscillator core is drawn
-by layout/ledra_osc.py (doc/ledra_osc_layout.png) and signed off on its own
-in signoff/ledra_osc.toml: clean in Magic's and KLayout's DRC, matched in
+because the offset trim leaves a gain error common to the four channels.
+
+The oscillator core is drawn by layout/ledra_osc.py
+(doc/ledra_osc_layout.png) and signed off on its own in
+signoff/ledra_osc.toml: clean in Magic's and KLayout's DRC, matched in
 netgen LVS, 17678 um2, 524 fF of extracted wiring capacitance. The items
 still open are listed in signoff/pending with their reasons.
 
@@ -173,9 +175,10 @@ signoff starts a configuration's runs in the order of its rows, the locked
 rows first, so the whole-channel run with the kit-cell counter starts after
 the runs of the nine rows before supply_current and sets the wall time. No
 setting of signoff starts it first, and this stands in signoff/pending. Each
-run that holds the kit-cell counter keeps about 1.8 GB resident, and CI
-holds five of them at once (the current deck and the counter at four
-corners), well within the 24 GB of the machine.
+run that holds the kit-cell counter keeps about 1.8 GB resident (1.89 GB at
+most in the CI run), and CI holds at most five of them at once (the current
+deck and the counter at four corners), well within the 24 GB of the
+machine.
 
 ## 4. Tools
 
