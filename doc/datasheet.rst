@@ -183,7 +183,7 @@ bench of that run.
      - sample 8, -40 C, 1.62 V
      - extracted core
      - met
-   * - Supply shift at 0.3 V, 1.62 to 1.98 V (supply)
+   * - Supply shift at 0.3 V, 1.62 to 1.98 V, code 32 (supply)
      - 0.5 % FS
      - 0.187 % FS
      - ss, -40 C
@@ -404,6 +404,13 @@ held spread is 0.324 % (sample 12, -40 C and 1.62 V) against 0.290 % for the
 worst trimmed spread at 27 C and 1.8 V, and the coldest condition at 1.62 V
 reads worst in 13 of them (Ledra channel match, long run).
 
+The supply shift of section 3 is measured at code 32. The DAC's net current
+(D - 32) I_LSB follows the supply, so the shift grows with a trim code's
+distance from 32, and at tt it exceeds the 0.5 % of the supply_shift row at
+codes 0 and 63 at -40, 27 and 105 C and at code 45 at -40 C (whole-channel
+runs on the extracted core with channel A's code changed, outside CI and with
+no make target).
+
 The nominal full scale of section 3 has no mismatch. Under mismatch channel
 A's full scale at 0.45 V and code 32 spreads as the table above shows, and
 from 1.427 to 1.587 MHz (sigma 2.3 %) over the 32 long-run samples, with 10
@@ -485,7 +492,7 @@ schematic blocks with the extracted core.
 
 .. figure:: supply_shift.png
 
-   Change of f(0.3 V) of channel A from 1.62 to 1.98 V at each
+   Change of f(0.3 V) of channel A at code 32 from 1.62 to 1.98 V at each
    temperature, over full scale, from the supply runs of ``make
    datasheet-plots``. The supply testbench holds the corner's process and
    sweeps the temperature itself, so ss_cold and ss_hot give the same curve.

@@ -74,7 +74,7 @@ extracted ledra_osc (capacitance only).
 | Match at 0.3 V after trim, 8 samples (match), % FS | 0.4 | 0.194 | tt, sample 8 | extracted core | met |
 | Match at 0.3 V at code 32 (match), % FS | 0.4, stretch | 1.74 | tt, sample 5 | extracted core | not met (stretch) |
 | Match with the tt codes held at -40 and 105 C, 1.62 and 1.98 V (match), % FS | 0.4, project row | 0.257 | sample 8, -40 C, 1.62 V | extracted core | met |
-| Supply shift at 0.3 V (supply), % FS | 0.5 | 0.187 | ss, -40 C | extracted core | met |
+| Supply shift at 0.3 V, 1.62 to 1.98 V, code 32 (supply), % FS | 0.5 | 0.187 | ss, -40 C | extracted core | met |
 | V-I loop phase margin, four channels (stability), deg | at least 55 | 80.5 | ff_hot, 0.45 V | schematic (no core in the loop) | met |
 | Start-up, four cases (startup), periods | 5 | 1.85 | ss_cold | extracted core | met |
 | Select change from B to C through 5 ns of D (select), periods | 5, project row | 0.70 | tt | extracted core | met |
