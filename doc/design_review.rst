@@ -449,11 +449,11 @@ S4-12, S5-2 to S5-4, S5-6 and S5-9 to S5-11 moderate, and the others minor.
      - tests/test_trim.py runs the counter RTL with a change four clocks
        before a gate closes; select_settle row in CI.
    * - M1
-     - Built channel, tt, -40 C: supply shift at 0.3 V is 0.87 % FS at code
-       0 and 1.07 % at code 63.
+     - tt, -40 C: supply shift at 0.3 V is 0.87 % FS at code 0, 1.07 %
+       at code 63.
      - minor
-     - No circuit change; datasheet names code 32, states the growth.
-     - supply_shift row, code 32 only.
+     - No circuit change; datasheet names code 32 and the growth.
+     - None: supply_shift runs code 32 only.
 
 2. Crossing runs
 ================
